@@ -1,0 +1,100 @@
+comparator trip points, receiver with quasi-static node ramps
+* =============================================================================
+* comparator.sp  Trip points of both comparators against their replicas
+* =============================================================================
+
+.include $ROOT/circuits/rx_bias.spice
+.include $ROOT/circuits/comparator.spice
+.include $ROOT/circuits/celement.spice
+.include $ROOT/circuits/rx_monitor.spice
+
+.param span = 0.25
+
+* supplies
+* Supplies ramp up from zero, because the operating point of both latches and
+* the C-element at -40 C fails to converge for some mismatch samples.
+Vdd      vdd       0  pwl(0 0 100n {vdd})
+Vlogic   vdd_logic 0  pwl(0 0 100n {vdd_logic})
+
+* node ramps
+* The nodes move in opposite directions about mid-supply, so that the
+* charge that each pushes into the tap cancels and the replicas stay put.
+* 0.5 mV/ns keeps the delay error of a trip point under 1 mV.
+Vrampp   rampp     0  pwl(0 {vdd/2-span} 300n {vdd/2-span} 1300n {vdd/2+span} 2300n {vdd/2-span})
+Vrampn   rampn     0  pwl(0 {vdd/2+span} 300n {vdd/2+span} 1300n {vdd/2-span} 2300n {vdd/2+span})
+Rrampp   rampp     node_p  50
+Rrampn   rampn     node_n  50
+
+* receiver
+Xbias    node_p node_n replica_p replica_n tap vbias vdd 0 rx_bias
+Xcompp   node_p replica_p out_p out_b_p vbias vdd 0 comparator
+Xcompn   node_n replica_n out_n out_b_n vbias vdd 0 comparator
+
+* loads, as in the receiver
+Xcel     out_p out_b_n 0 data_out vdd 0 celement
+Cout     data_out 0 2p
+Xmon     out_b_p out_n mon_p mon_n vdd_logic 0 rx_monitor
+XCW1     out_p     0  cparasitic c=5f
+XCW2     out_b_n   0  cparasitic c=5f
+XCW3     out_b_p   0  cparasitic c=5f
+XCW4     out_n     0  cparasitic c=5f
+XCW5     mon_p     0  cparasitic c=2f
+XCW6     mon_n     0  cparasitic c=2f
+XCW7     node_p    0  cparasitic c=10f
+XCW8     node_n    0  cparasitic c=10f
+XCW9     replica_p 0  cparasitic c=10f
+XCW10    replica_n 0  cparasitic c=10f
+
+.tran 1n 2300n
+
+.control
+set num_threads=1
+save v(node_p) v(replica_p) v(node_n) v(replica_n) v(out_p) v(out_n) v(vdd)
+run
+
+let half = v(vdd)[length(v(vdd))-1]/2
+let dp = v(node_p) - v(replica_p)
+let dn = v(node_n) - v(replica_n)
+
+* comparator p: idles low, rises on the up ramp, falls on the down ramp
+let idle = -1
+let t_rise = -1
+let t_fall = -1
+meas tran idle find v(out_p) at=250n
+meas tran t_rise when v(out_p)=$&half rise=1 from=250n
+meas tran t_fall when v(out_p)=$&half fall=1 from=250n
+if idle >= 0 and idle < half and t_rise > 0 and t_fall > t_rise
+  let at_rise = 1
+  let at_fall = -1
+  meas tran at_rise find dp at=$&t_rise
+  meas tran at_fall find dp at=$&t_fall
+  let trip_p_rise_mv = 1000*at_rise
+  let trip_p_fall_mv = -1000*at_fall
+  print trip_p_rise_mv
+  print trip_p_fall_mv
+else
+  echo comparator p did not trip in order
+end
+
+* comparator n: idles high, falls on the first ramp, rises on the second
+let idle = -1
+let t_rise = -1
+let t_fall = -1
+meas tran idle find v(out_n) at=250n
+meas tran t_fall when v(out_n)=$&half fall=1 from=250n
+meas tran t_rise when v(out_n)=$&half rise=1 from=250n
+if idle > half and t_fall > 0 and t_rise > t_fall
+  let at_rise = 1
+  let at_fall = -1
+  meas tran at_rise find dn at=$&t_rise
+  meas tran at_fall find dn at=$&t_fall
+  let trip_n_rise_mv = 1000*at_rise
+  let trip_n_fall_mv = -1000*at_fall
+  print trip_n_rise_mv
+  print trip_n_fall_mv
+else
+  echo comparator n did not trip in order
+end
+.endc
+
+.end

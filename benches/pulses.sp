@@ -1,0 +1,44 @@
+* pulses.sp  Single-bit pulses placed across a refresh sequence
+
+.include $ROOT/circuits/channel.spice
+.include $ROOT/benches/stimulus.inc
+
+* conditions
+* data_phase is the delay of each data edge after a clock_tx rising edge (ns),
+* 3 to 7 by the interface rule; the row runs both ends.
+* Each pulse starts a refresh sequence after the idle count, and the next
+* pulse comes one 10 ns step later in that sequence than the one before, from
+* just before its first flip to past its last.
+.param data_phase = 5
+.param tx_on = 0  rx_on = 0  tx_ramp = 200n  rx_ramp = 200n
+.param clock_tx_stop = 1  clock_tx_restart = 2
+.param train_start = {600n + data_phase*1n}
+.param train_gap = 170n
+.param train_end = {train_start + 17*train_gap + 136*10n}
+.csparam train_start = {train_start}
+.csparam train_bits = {floor((train_end - train_start)/10n) + 2}
+
+.include $ROOT/benches/channel_rig.inc
+
+* data
+Xdata      data_src vss_tx pulse_train start={train_start} gap={train_gap} high={vdd_logic}
+Vvss_tx    vss_tx 0 0
+
+.tran 1n {train_end + 40n}
+.control
+set num_threads=1
+save v(data_in) v(data_out) v(vdd_rx) v(vss_tx)
+run
+set wr_singlescale
+set wr_vecnames
+let data_in = v(data_in) - v(vss_tx)
+let data_out = v(data_out)
+let vdd_rx = v(vdd_rx)
+wrdata bits.dat data_in data_out vdd_rx
+echo "bit_time 1e-8" > bits.info
+echo "start $&train_start" >> bits.info
+echo "bits $&train_bits" >> bits.info
+echo "input_threshold 0.6" >> bits.info
+rusage totaltime
+.endc
+.end

@@ -1,0 +1,50 @@
+* supply_current.sp  All four rails with a 100 Mb/s 1010 pattern
+
+.include $ROOT/circuits/channel.spice
+
+* conditions
+.param tx_on = 0  rx_on = 0  tx_ramp = 200n  rx_ramp = 200n
+.param clock_tx_stop = 1  clock_tx_restart = 2
+* 1010 at half the clock rate, edges 5 ns after each clock_tx rising edge
+.param pattern_start = {600n + 5n}
+.param pattern_bits = 80
+.param pattern_end = {pattern_start + pattern_bits*10n}
+* current is averaged over 20 whole clock periods well inside the pattern
+.param average_from = {pattern_start + 200n}
+.param average_to = {average_from + 400n}
+.csparam pattern_start = {pattern_start}
+.csparam pattern_bits = {pattern_bits}
+.csparam average_from = {average_from}
+.csparam average_to = {average_to}
+
+.include $ROOT/benches/channel_rig.inc
+
+* data: 0 before the pattern, then 1010 with 0.2 ns edges
+Vdata      data_src vss_tx pulse(0 {vdd_logic} {pattern_start} 0.2n 0.2n 9.8n 20n {pattern_bits/2})
+Vvss_tx    vss_tx 0 0
+
+.tran 1n {pattern_end + 20n}
+.control
+set num_threads=1
+save v(data_in) v(data_out) v(vdd_rx) v(vss_tx) i(vvdd_tx) i(vlogic_tx) i(vvdd_rx) i(vlogic_rx)
+run
+let total = -(i(vvdd_tx) + i(vlogic_tx) + i(vvdd_rx) + i(vlogic_rx))
+meas tran total_a avg total from=$&average_from to=$&average_to
+meas tran tx_a avg i(vvdd_tx) from=$&average_from to=$&average_to
+meas tran rx_a avg i(vvdd_rx) from=$&average_from to=$&average_to
+let total_ma = total_a*1e3
+let vdd_tx_ma = -tx_a*1e3
+let vdd_rx_ma = -rx_a*1e3
+print total_ma vdd_tx_ma vdd_rx_ma
+set wr_singlescale
+set wr_vecnames
+let data_in = v(data_in) - v(vss_tx)
+let data_out = v(data_out)
+let vdd_rx = v(vdd_rx)
+wrdata bits.dat data_in data_out vdd_rx
+echo "bit_time 1e-8" > bits.info
+echo "start $&pattern_start" >> bits.info
+echo "bits $&pattern_bits" >> bits.info
+echo "input_threshold 0.6" >> bits.info
+.endc
+.end

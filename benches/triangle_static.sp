@@ -1,0 +1,39 @@
+* triangle_static.sp  Ground triangle at 20 V/us with data_in static
+
+.include $ROOT/circuits/channel.spice
+
+* conditions
+.param data_level = 1
+.param ground_slew = 20
+.param tx_on = 0  rx_on = 0  tx_ramp = 200n  rx_ramp = 200n
+.param clock_tx_stop = 1  clock_tx_restart = 2
+* judged from 600 ns, the triangle runs from 700 ns, and the run ends 200 ns after it
+.param judge_from = 600n
+.param ramp_start = 700n
+.param ramp_half = {10/(ground_slew*1e6)}
+.param run_end = {ramp_start + 2*ramp_half + 200n}
+.csparam data_level = {data_level}
+.csparam judge_from = {judge_from}
+.csparam run_end = {run_end}
+
+.include $ROOT/benches/channel_rig.inc
+
+* data from a gate on the transmit logic rail, and the transmit ground
+Edata      data_src vss_tx vdd_logic_tx vss_tx {data_level}
+Vvss_tx    vss_tx 0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp_half} 10 {ramp_start + 2*ramp_half} 0)
+
+.tran 1n {run_end}
+.control
+set num_threads=1
+save v(data_out) v(vdd_rx)
+run
+set wr_singlescale
+set wr_vecnames
+let data_out = v(data_out)
+let vdd_rx = v(vdd_rx)
+wrdata static.dat data_out vdd_rx
+echo "data_level $&data_level" > static.info
+echo "from $&judge_from" >> static.info
+echo "end $&run_end" >> static.info
+.endc
+.end

@@ -1,0 +1,271 @@
+# =============================================================================
+# test_measure.py  Known-answer tests of the bench measurements
+# =============================================================================
+
+import pathlib
+import sys
+import unittest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[1] / "benches"))
+import measure  # noqa: E402
+
+CASES = pathlib.Path(__file__).resolve().parent / "cases"
+BIT = 10e-9
+START = 100e-9
+EDGE = 0.2e-9
+
+
+# -----------------------------------------------------------------------------
+# Synthetic waveforms
+# -----------------------------------------------------------------------------
+
+def levels(bits, rise_delay, fall_delay, high, step=0.05e-9, flip=None, tail=40e-9):
+    """data_in and data_out for bits after a hold at the complement of the first."""
+    end = START + len(bits) * BIT + tail
+    edges_in, previous = [], 1 - bits[0]
+    for index, bit in enumerate(bits):
+        if bit != previous:
+            edges_in.append((START + index * BIT, bit))
+            previous = bit
+    edges_out = [(at + (rise_delay if bit else fall_delay), bit) for at, bit in edges_in]
+    if flip is not None:
+        at = START + (flip + 0.5) * BIT + (rise_delay + fall_delay) / 2
+        edges_out += [(at - 1e-9, 1 - bits[flip]), (at + 1e-9, bits[flip])]
+        edges_out.sort()
+    time, data_in, data_out = [], [], []
+    moment = 0.0
+    while moment <= end:
+        time.append(moment)
+        data_in.append(ramp_level(moment, edges_in, 1 - bits[0], 1.2))
+        data_out.append(ramp_level(moment, edges_out, 1 - bits[0], high))
+        moment += step
+    return {"time": time, "data_in": data_in, "data_out": data_out, "vdd_rx": [high] * len(time)}
+
+
+def ramp_level(moment, edges, first, high):
+    level = first * high
+    for at, bit in edges:
+        if moment >= at + EDGE:
+            level = bit * high
+        elif moment > at:
+            share = (moment - at) / EDGE
+            level = (1 - share) * level + share * bit * high
+            break
+        else:
+            break
+    return level
+
+
+def info(bits):
+    return {"bit_time": BIT, "start": START, "bits": len(bits), "input_threshold": 0.6}
+
+
+PATTERN = [1, 0, 1, 1, 0, 0, 0, 1, 0, 1, 1, 1, 0, 1]
+
+
+# -----------------------------------------------------------------------------
+# Bit stream
+# -----------------------------------------------------------------------------
+
+class BitStream(unittest.TestCase):
+
+    def test_clean_stream(self):
+        figures, _ = measure.bit_stream(levels(PATTERN, 3e-9, 3e-9, 3.3), info(PATTERN))
+        self.assertEqual(figures["errors"], 0)
+        self.assertAlmostEqual(figures["tpd_ns"], 3.0, delta=0.05)
+        self.assertLess(figures["pwd_ns"], 0.02)
+
+    def test_slow_fall_sets_delay_and_distortion(self):
+        figures, _ = measure.bit_stream(levels(PATTERN, 3e-9, 4e-9, 3.3), info(PATTERN))
+        self.assertAlmostEqual(figures["tpd_ns"], 4.0, delta=0.05)
+        self.assertAlmostEqual(figures["pwd_ns"], 1.0, delta=0.05)
+
+    def test_slow_rise_sets_delay_and_distortion(self):
+        figures, _ = measure.bit_stream(levels(PATTERN, 4e-9, 3e-9, 3.3), info(PATTERN))
+        self.assertAlmostEqual(figures["tpd_ns"], 4.0, delta=0.05)
+        self.assertAlmostEqual(figures["pwd_ns"], 1.0, delta=0.05)
+
+    def test_double_delay_is_seen(self):
+        figures, _ = measure.bit_stream(levels(PATTERN, 6e-9, 6e-9, 3.3), info(PATTERN))
+        self.assertAlmostEqual(figures["tpd_ns"], 6.0, delta=0.05)
+        self.assertEqual(figures["errors"], 0)
+
+    def test_wrong_bit_is_counted(self):
+        figures, _ = measure.bit_stream(levels(PATTERN, 3e-9, 3e-9, 3.3, flip=5), info(PATTERN))
+        self.assertEqual(figures["errors"], 1)
+
+    def test_inverted_output_is_all_wrong(self):
+        waves = levels(PATTERN, 3e-9, 3e-9, 3.3)
+        waves["data_out"] = [3.3 - level for level in waves["data_out"]]
+        figures, _ = measure.bit_stream(waves, info(PATTERN))
+        self.assertGreater(figures["errors"], 3)
+        self.assertGreater(figures["tpd_ns"], 10)
+
+    def test_output_threshold_follows_receive_supply(self):
+        figures, _ = measure.bit_stream(levels(PATTERN, 3e-9, 3e-9, 2.7), info(PATTERN))
+        self.assertEqual(figures["errors"], 0)
+        self.assertAlmostEqual(figures["tpd_ns"], 3.0, delta=0.05)
+
+    def test_record_too_short_fails(self):
+        waves = levels(PATTERN, 3e-9, 3e-9, 3.3, tail=-30e-9)
+        with self.assertRaises(measure.MeasureError):
+            measure.bit_stream(waves, info(PATTERN))
+
+    def test_bits_never_sampled_are_errors(self):
+        waves = levels(PATTERN, 3e-9, 3e-9, 3.3, tail=-4e-9)
+        figures, _ = measure.bit_stream(waves, info(PATTERN))
+        self.assertGreaterEqual(figures["errors"], 1)
+
+    def test_stuck_output_fails_every_figure(self):
+        waves = levels(PATTERN, 3e-9, 3e-9, 3.3)
+        waves["data_out"] = [0.0] * len(waves["time"])
+        figures, _ = measure.bit_stream(waves, info(PATTERN))
+        self.assertGreater(figures["errors"], 4)
+        self.assertGreater(figures["tpd_ns"], 40)
+
+
+# -----------------------------------------------------------------------------
+# Static data
+# -----------------------------------------------------------------------------
+
+def steps(points, end, step=1e-9):
+    """A waveform that holds each (from, level) until the next."""
+    time, wave = [], []
+    for index in range(round(end / step) + 1):
+        moment = index * step
+        time.append(moment)
+        wave.append([value for at, value in points if at <= moment][-1])
+    return time, wave
+
+
+class Static(unittest.TestCase):
+
+    def test_settle_after_late_correction(self):
+        time, out = steps([(0, 3.3), (1.5e-6, 0.0)], 4e-6)
+        figures = measure.settle({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                                 {"data_level": 0, "supply_reached": 1e-6, "end": 4e-6})
+        self.assertAlmostEqual(figures["settle_us"], 0.5, delta=0.01)
+
+    def test_settle_zero_when_right_from_start(self):
+        time, out = steps([(0, 3.3)], 4e-6)
+        figures = measure.settle({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                                 {"data_level": 1, "supply_reached": 1e-6, "end": 4e-6})
+        self.assertEqual(figures["settle_us"], 0)
+
+    def test_settle_late_glitch_counts(self):
+        time, out = steps([(0, 0.0), (3.0e-6, 3.3), (3.1e-6, 0.0)], 4e-6)
+        figures = measure.settle({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                                 {"data_level": 0, "supply_reached": 1e-6, "end": 4e-6})
+        self.assertAlmostEqual(figures["settle_us"], 2.1, delta=0.01)
+
+    def test_settle_never_right_fails_the_limit(self):
+        time, out = steps([(0, 3.3)], 4e-6)
+        figures = measure.settle({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                                 {"data_level": 0, "supply_reached": 1e-6, "end": 4e-6})
+        self.assertAlmostEqual(figures["settle_us"], 3.0, delta=0.01)
+
+    def test_static_counts_each_glitch(self):
+        time, out = steps([(0, 3.3), (200e-9, 0.0), (210e-9, 3.3), (500e-9, 0.0), (530e-9, 3.3)], 1e-6)
+        figures = measure.static({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                                 {"data_level": 1, "from": 100e-9, "end": 1e-6})
+        self.assertEqual(figures["glitches"], 2)
+        self.assertAlmostEqual(figures["wrong_ns"], 40, delta=1)
+
+    def test_clock_stop_timing(self):
+        time, out = steps([(0, 0.0), (1.6e-6, 3.3), (3.3e-6, 0.0)], 4e-6)
+        figures = measure.clock_stop({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                                     {"stop": 1e-6, "restart": 3e-6, "end": 4e-6})
+        self.assertAlmostEqual(figures["high_us"], 0.6, delta=0.01)
+        self.assertAlmostEqual(figures["return_us"], 0.3, delta=0.01)
+        self.assertEqual(figures["drops"], 0)
+
+    def test_clock_stop_output_never_high(self):
+        time, out = steps([(0, 0.0)], 4e-6)
+        figures = measure.clock_stop({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                                     {"stop": 1e-6, "restart": 3e-6, "end": 4e-6})
+        self.assertAlmostEqual(figures["high_us"], 2.0, delta=0.01)
+
+
+# -----------------------------------------------------------------------------
+# Single-line edges
+# -----------------------------------------------------------------------------
+
+def kick_waves(kick_on_n, kick_on_p, both_at=None):
+    """Line p alone steps at 100 ns, line n alone at 300 ns; each moves the
+    other line's node by the given kick for 5 ns. both_at adds an edge on
+    both lines whose large node swing must not count."""
+    time = [index * 0.1e-9 for index in range(5001)]
+    def step(at):
+        return [3.3 if moment >= at else 0.0 for moment in time]
+    def bump(at, size):
+        return [size if at <= moment < at + 5e-9 else 0.0 for moment in time]
+    tx_p, tx_n = step(100e-9), step(300e-9)
+    node_n = [1.65 + value for value in bump(101e-9, kick_on_n)]
+    node_p = [1.65 + value for value in bump(301e-9, kick_on_p)]
+    if both_at is not None:
+        tx_p = [3.3 - level if moment >= both_at else level for moment, level in zip(time, tx_p)]
+        tx_n = [3.3 - level if moment >= both_at else level for moment, level in zip(time, tx_n)]
+        node_n = [level + (0.9 if both_at <= moment < both_at + 5e-9 else 0) for moment, level in zip(time, node_n)]
+    return {"time": time, "tx_p": tx_p, "tx_n": tx_n, "node_p": node_p, "replica_p": [1.65] * len(time),
+            "node_n": node_n, "replica_n": [1.65] * len(time), "vdd_tx": [3.3] * len(time)}
+
+
+KICK_INFO = {"from": 0, "window": 20e-9, "guard": 30e-9}
+
+
+class Kick(unittest.TestCase):
+
+    def test_larger_kick_on_n(self):
+        figures = measure.kick(kick_waves(0.012, 0.004), KICK_INFO)
+        self.assertAlmostEqual(figures["kick_mv"], 12, delta=0.01)
+        self.assertEqual(figures["lone_edges"], 2)
+
+    def test_larger_kick_on_p(self):
+        figures = measure.kick(kick_waves(0.004, 0.012), KICK_INFO)
+        self.assertAlmostEqual(figures["kick_mv"], 12, delta=0.01)
+
+    def test_negative_kick_counts(self):
+        figures = measure.kick(kick_waves(-0.008, 0.002), KICK_INFO)
+        self.assertAlmostEqual(figures["kick_mv"], 8, delta=0.01)
+
+    def test_edges_on_both_lines_are_left_out(self):
+        figures = measure.kick(kick_waves(0.004, 0.003, both_at=400e-9), KICK_INFO)
+        self.assertAlmostEqual(figures["kick_mv"], 4, delta=0.01)
+        self.assertEqual(figures["lone_edges"], 2)
+
+    def test_no_lone_edge_fails(self):
+        waves = kick_waves(0.004, 0.003)
+        waves["tx_n"] = list(waves["tx_p"])
+        with self.assertRaises(measure.MeasureError):
+            measure.kick(waves, KICK_INFO)
+
+
+# -----------------------------------------------------------------------------
+# Inputs
+# -----------------------------------------------------------------------------
+
+class Inputs(unittest.TestCase):
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(str(CASES / "no_such_file.dat"))
+
+    def test_garbled_waveform_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(str(CASES / "garbled.dat"))
+
+    def test_garbled_info_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_info(str(CASES / "garbled.info"))
+
+    def test_missing_column_fails(self):
+        waves = measure.read_waves(str(CASES / "no_output.dat"))
+        with self.assertRaises(measure.MeasureError):
+            measure.bit_stream(waves, info(PATTERN))
+
+    def test_command_line_refuses_garbled_input(self):
+        self.assertEqual(measure.main(["bits", str(CASES / "garbled.dat"), str(CASES / "garbled.info")]), 2)
+
+
+if __name__ == "__main__":
+    unittest.main()
