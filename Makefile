@@ -18,13 +18,41 @@ KIT_CELLS = $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
 all: logic
 
-test: logic-test logic-reset scripts-test
+test: unit-test scripts-test logic-test logic-reset
+	@echo "all test groups passed"
 
 clean:
-	rm -rf build/logic
+	rm -rf build/logic build/stimulus
+
+# -----------------------------------------------------------------------------
+# Channel at typical
+# -----------------------------------------------------------------------------
+
+# errors, tpd and pwd of the 127-bit PRBS at 100 Mb/s, schematic at typical
+prbs: logic
+	signoff sim signoff/channel.toml prbs --corner typical --at bitrate=1e8 \
+	    | grep -Eo '(errors|tpd_ns|pwd_ns)=[^,]*'
+
+# -----------------------------------------------------------------------------
+# Measurements and generated stimulus
+# -----------------------------------------------------------------------------
+
+unit-test: stimulus-check
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py'
 
 scripts-test:
 	$(PYTHON) scripts/test_cpu_seconds.py
+
+# benches/stimulus.inc is generated and committed; this fails when it is stale
+stimulus-check:
+	mkdir -p build/stimulus
+	$(PYTHON) scripts/make_stimulus.py build/stimulus/stimulus.inc
+	cmp benches/stimulus.inc build/stimulus/stimulus.inc
+
+stimulus:
+	$(PYTHON) scripts/make_stimulus.py benches/stimulus.inc
+
+.PHONY: all test clean prbs unit-test scripts-test stimulus-check stimulus
 
 # -----------------------------------------------------------------------------
 # Logic

@@ -8,7 +8,7 @@ comparator trip points, receiver with quasi-static node ramps
 .include $ROOT/circuits/celement.spice
 .include $ROOT/circuits/rx_monitor.spice
 
-.param span = 0.25
+.param span = 0.2
 
 * supplies
 * Supplies ramp up from zero, because the operating point of both latches and
@@ -20,8 +20,8 @@ Vlogic   vdd_logic 0  pwl(0 0 100n {vdd_logic})
 * The nodes move in opposite directions about mid-supply, so that the
 * charge that each pushes into the tap cancels and the replicas stay put.
 * 0.5 mV/ns keeps the delay error of a trip point under 1 mV.
-Vrampp   rampp     0  pwl(0 {vdd/2-span} 300n {vdd/2-span} 1300n {vdd/2+span} 2300n {vdd/2-span})
-Vrampn   rampn     0  pwl(0 {vdd/2+span} 300n {vdd/2+span} 1300n {vdd/2-span} 2300n {vdd/2+span})
+Vrampp   rampp     0  pwl(0 {vdd/2-span} 300n {vdd/2-span} 1100n {vdd/2+span} 1900n {vdd/2-span})
+Vrampn   rampn     0  pwl(0 {vdd/2+span} 300n {vdd/2+span} 1100n {vdd/2-span} 1900n {vdd/2+span})
 Rrampp   rampp     node_p  50
 Rrampn   rampn     node_n  50
 
@@ -45,7 +45,9 @@ XCW8     node_n    0  cparasitic c=10f
 XCW9     replica_p 0  cparasitic c=10f
 XCW10    replica_n 0  cparasitic c=10f
 
-.tran 1n 2300n
+* The step is held under the latch's regeneration time constant. A longer step
+* can meet it as a trip point is left, and the solver then stalls.
+.tran 1n 1900n 0 0.1n
 
 .control
 set num_threads=1

@@ -7,14 +7,17 @@
 * data_phase is the delay of each data edge after a clock_tx rising edge (ns),
 * 3 to 7 by the interface rule; the row runs both ends.
 * Each pulse starts a refresh sequence after the idle count, and the next
-* pulse comes one 10 ns step later in that sequence than the one before, from
-* just before its first flip to past its last.
+* pulse comes one 20 ns step later in that sequence than the one before, from
+* 10 ns before its first flip rises to past the last flip's fall. With a 20 ns
+* step every pulse falls data_phase after a clock_tx rising edge and rises
+* data_phase + 10 ns after it, so the two phases of the row put a falling edge
+* 3 ns after a flip change and a rising edge 3 ns before one.
 .param data_phase = 5
 .param tx_on = 0  rx_on = 0  tx_ramp = 200n  rx_ramp = 200n
 .param clock_tx_stop = 1  clock_tx_restart = 2
-.param train_start = {600n + data_phase*1n}
+.param train_start = {600n+data_phase*1n}
 .param train_gap = 170n
-.param train_end = {train_start + 17*train_gap + 136*10n}
+.param train_end = {train_start + 9*train_gap + 36*20n}
 .csparam train_start = {train_start}
 .csparam train_bits = {floor((train_end - train_start)/10n) + 2}
 

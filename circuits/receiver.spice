@@ -41,5 +41,8 @@ XCW5       rx_p       vss cparasitic c=10f
 XCW6       rx_n       vss cparasitic c=10f
 XCW7       replica_p  vss cparasitic c=10f
 XCW8       replica_n  vss cparasitic c=10f
+XCW9       clock      vss cparasitic c=5f
+XCW10      reset_n    vss cparasitic c=5f
+XCW11      data_out   vss cparasitic c=5f
 
 .ends receiver

@@ -27,5 +27,8 @@ XCW2       line_p  vss cparasitic c=5f
 XCW3       line_n  vss cparasitic c=5f
 XCW4       tx_p    vss cparasitic c=10f
 XCW5       tx_n    vss cparasitic c=10f
+XCW6       data_in    vss cparasitic c=5f
+XCW7       clock      vss cparasitic c=5f
+XCW8       reset_n    vss cparasitic c=5f
 
 .ends transmitter

@@ -36,7 +36,7 @@ def source_lines(bits):
     return lines
 
 
-PULSES = 17
+PULSES = 9
 
 
 def pulse_lines(count=PULSES):
@@ -67,7 +67,7 @@ def main(path):
         ".ends prbs7",
         "",
         "* %d single pulses of one bit, gaps of gap, gap + step, gap + 2*step and on" % PULSES,
-        ".subckt pulse_train out ref start=0 gap=170n step=10n width=10n high=1.2 edge=0.2n",
+        ".subckt pulse_train out ref start=0 gap=170n step=20n width=10n high=1.2 edge=0.2n",
         *pulse_lines(),
         ".ends pulse_train",
         "",

@@ -39,7 +39,7 @@ initial begin
             end_intervals;
             stop_clocks;
         end
-    $display("longest interval between correct-level edges = %0.2f ns", worst_interval);
+    $display("longest interval between correct-level edges: %0.2f ns", worst_interval);
     finish;
 end
 

@@ -57,7 +57,7 @@ initial begin
         end
 
     // the placements must reach raised flips, or the test proves nothing
-    $display("pulse edges during raised flips = %0d", during_flips);
+    $display("pulse edges during raised flips: %0d", during_flips);
     if (during_flips == 0) fail("no pulse edge met a raised flip");
     finish;
 end

@@ -1,0 +1,111 @@
+=============================================================================
+design_review.rst  Findings of the plan reviews and what covers them
+=============================================================================
+
+1. Review table
+===============
+
+The plan was read twice against the specification, by reading and hand
+calculation, before any circuit was simulated. Each finding below is a case
+that fails in the plan as first written, with its fix and the bench, row or
+test that covers it. "Run" says whether that coverage has been simulated on
+the current design, and where.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (run)
+   * - 1
+     - A refresh edge on one line moves the shared divider tap, and the quiet
+       line's node lags it by its own time constant, so the quiet comparator
+       sees up to 80 mV against a shared reference and flips with its input
+       static.
+     - serious
+     - Each comparator compares its node with a replica node that has the
+       same rhigh resistor to the tap and the same capacitance, so both follow
+       the tap alike. The tap is decoupled by 2 pF.
+     - Rows ``kick`` and ``kick_crossing`` (benches/kick.sp), the powerup
+       rows at fast_cold and the ``triangle_static`` rows. Run at typical.
+   * - 2
+     - A 1010 pattern at 100 Mb/s sampled by a 50 MHz flop reads as a
+       constant, so level-sampling activity detection flips lines during live
+       data and the watchdog forces the output high.
+     - serious
+     - Activity is detected by edge catchers in both logic blocks.
+     - logic/tests/test_alias.sv (clock phase swept 0 to 20 ns), row
+       ``pattern_1010`` (supply_current.errors at every corner). Run at
+       typical and in Icarus.
+   * - 3
+     - A data pulse during a raised flip goes out on one line only, so the
+       next edges can be lost.
+     - serious
+     - Per-line abort latch, set while a flip is raised by a pending data
+       change, clears when the flip drops. Hazard-free kit mux.
+     - logic/tests/test_pulses.sv (1 ns steps), row ``pulses`` at both ends
+       of the data phase window. Icarus run; channel row run at typical.
+   * - 4
+     - A 200 ns settle before the PRBS leaves the first bits undefined and
+       never overlaps refresh with data.
+     - moderate
+     - Resets are released at the end of the supply ramp, and data_in holds
+       the complement of the first bit for 400 ns before the PRBS.
+     - Locked rows ``prbs``, ``tpd``, ``pwd``. Run at typical.
+   * - 5
+     - A drawn receiver listed only in a configuration of kind models is never
+       checked by DRC or LVS.
+     - moderate
+     - A configuration of kind analog for the drawn receiver.
+     - Not built yet (the receiver is not drawn). Listed in signoff/pending.
+   * - 6
+     - The pulse-width budget left out terms that do not cancel between the
+       lines.
+     - moderate
+     - Matched lines, the complement taken from comparator n's complementary
+       output, budget 0.7 ns.
+     - Locked row ``pwd``, and the prbs bench prints the mean delay of each
+       edge by the length of the run before it. Run at typical.
+   * - 7
+     - CI time was budgeted per run, not per simulated time.
+     - moderate
+     - A budget per simulated microsecond, measured before the rows were
+       written.
+     - doc/cost.md records the measured cost. Run at typical and slow_cold.
+   * - 8
+     - Small numbers: the ground-ramp node shift left out the wcs capacitor,
+       the node's low point at the 3.6 V to 2.7 V crossing, the residue of the
+       previous bit at the typical time constant, and the current total.
+     - minor
+     - Corrected in the plan.
+     - No test of its own.
+   * - 9
+     - A refresh flip that rises just after a data edge (the edge still in
+       the synchroniser, data equal to captured) makes a line runt shorter
+       than the driver's edge, so one comparator misses the edge and the
+       output holds a wrong level until the flip drops.
+     - serious
+     - Interface rule: data_in changes only 3 ns to 7 ns after a clock_tx
+       rising edge, so every flip change is at least 3 ns from a data edge.
+       The logic also holds off a flip while a caught edge is pending.
+     - Row ``pulses`` at data phases of 3 ns and 7 ns, and
+       logic/tests/test_pulses.sv. Run at typical and in Icarus.
+   * - 10
+     - No row shows that the output is forced high when refresh stops: every
+       power-up row passes on refresh alone, so a dead force_high path goes
+       unseen.
+     - serious
+     - A channel row that stops clock_tx with data_in at 0.
+     - Rows ``clock_stop_high``, ``clock_stop_held`` and
+       ``clock_stop_return`` (benches/clock_stop.sp). Run at typical.
+   * - 11
+     - The refresh interval counted the rising flip, but only a flip's fall
+       repairs a comparator, so a missed edge could stay wrong for 420 ns.
+     - moderate
+     - The idle count is 8 clocks, not 12.
+     - logic/tests/test_interval.sv checks every interval between
+       correct-level edges on each line against 400 ns at every clock phase.
+       Icarus run.

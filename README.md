@@ -1,0 +1,82 @@
+# sumcoupler
+
+sumcoupler is a capacitive isolation channel for IHP SG13G2. It carries a 100 Mb/s bitstream from an isolated modulator to a receiver on another supply and ground. Data is sent differentially on a true and a complement line, each through two 150 fF cap_cmim capacitors in series. Each receiving node has its own hysteretic comparator, referenced to a replica node, and a static C-element recombines the two comparators. A common-mode ground transient pushes both comparators the same way, so the C-element inputs disagree and its output holds. The receiving nodes are biased by rhigh resistors to a mid-supply divider rather than by device leakage, so the high-pass corner follows the kit's R and C. A refresh encoder on the transmit side and a watchdog on the receive side give the output a defined state after power-up or a lost edge.
+
+## 1. Block diagram
+
+```
+ TX side (vdd_tx, vdd_logic_tx, vss_tx)        barrier     RX side (vdd_rx, vdd_logic_rx, vss_rx)
+
+ data_in -> tx_schmitt -> tx_refresh -+-> level_shifter -> tx_driver -||-||-> node_p -> comparator ------------+
+            (1.2 V)       (logic, mux)|                                          |  replica_p                  v
+                                      +-> level_shifter -> tx_driver -||-||-> node_n -> comparator (out_b) -> celement -> data_out
+                                                                                 |  replica_n rx_bias         ^ set
+                                        comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
+```
+
+Each block is one SPICE subcircuit in circuits/. The levels above the leaves (transmitter.spice, receiver.spice, channel.spice) are netlists that the benches include. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys and simulated in every channel bench as the kit's standard cells at transistor level.
+
+## 2. Interface
+
+The ports of the channel are listed below.
+
+| Port | Side | Direction | Description |
+|---|---|---|---|
+| vdd_tx, vss_tx | TX | supply | analog supply (2.7 V to 3.6 V) and ground |
+| vdd_logic_tx | TX | supply | 1.2 V logic rail (±10%) |
+| data_in | TX | input | bitstream, 1.2 V levels |
+| clock_tx, reset_tx_n | TX | input | 50 MHz clock and reset of the refresh encoder |
+| vdd_rx, vss_rx | RX | supply | analog supply (2.7 V to 3.6 V) and ground |
+| vdd_logic_rx | RX | supply | 1.2 V logic rail (±10%) |
+| clock_rx, reset_rx_n | RX | input | 50 MHz clock and reset of the watchdog |
+| data_out | RX | output | vdd_rx levels into 2 pF |
+
+data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, or one 10 ns bit later. The modulator's bitstream is synchronous to the clock that clock_tx is divided from, and this rule keeps every refresh flip at least 3 ns from a data edge. Each reset must be released once its side's supplies are up.
+
+## 3. Results
+
+The table below gives the figures of the specification's rows and of the project's own rows at the typical corner (tt, 3.3 V, 25 °C, 1.2 V logic). Every figure comes from a `signoff sim signoff/channel.toml BENCH --corner typical` run of the schematic, with the logic as synthesised kit cells at transistor level. The other corners and the comparator's mismatch rows are run by CI, and what misses there is listed in signoff/pending.
+
+| Row | Limit | Typical | Bench |
+|---|---|---|---|
+| PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | prbs |
+| Propagation delay | ≤ 8 ns | 3.35 ns | prbs |
+| Pulse-width distortion | ≤ 1 ns | 0.12 ns | prbs |
+| Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | ground_ramp |
+| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.45 mA | supply_current |
+| Bit errors of 1010 at half the clock rate | 0 | 0 | supply_current |
+| Quiet line's kick, node against replica | ≤ 10 mV | 1.09 mV | kick |
+| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | kick |
+| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | triangle_static |
+| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.64 µs | clock_stop |
+| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.12 µs | clock_stop |
+| 50 V/µs ground ramp (stretch) | 0 | 0 | ground_ramp |
+| PRBS at 200 Mb/s (stretch) | 0 | 0 | prbs |
+
+## 4. Set-up
+
+The project needs ngspice 45, Yosys, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. signoff judges every row over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+
+Run the 127-bit PRBS through the whole channel at typical and print errors, tpd and pwd:
+
+    make prbs
+
+Run the tests (measurement known-answer tests, the generated stimulus check, and the Icarus tests of the logic on its RTL and its synthesised gates):
+
+    make test
+
+`bash .ci/run` builds everything, runs the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+
+## 5. Contents
+
+The repository is laid out as follows.
+
+| Path | Contents |
+|---|---|
+| circuits/ | one subcircuit a file, and the transmitter, receiver and channel netlists |
+| logic/ | tx_refresh.sv, rx_watchdog.sv, the synthesis script and the Icarus tests |
+| benches/ | ngspice decks, the rig around the channel, the generated stimulus and measure.py |
+| scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader |
+| signoff/ | channel.toml, the locked limits and the pending list |
+| tests/ | known-answer tests of the measurements, with their cases |
+| doc/ | design review table, design failures, simulation cost |

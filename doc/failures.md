@@ -1,0 +1,39 @@
+# Design failures
+
+Each entry below is a failure met while the channel was built, with its cause and its fix. Figures are from the schematic, in the bench and corner named.
+
+## 1. Barrier middle plates without a DC path
+
+The first barrier run stopped its operating point on a singular matrix at the floating middle plate of each series pair, and ngspice fell back to a transient start. The middle plates have no DC path by design. The fix is `rshunt=1e12` in the [spice] options of channel.toml, which gives every node 1 TΩ to ground (10 pA at the 10 V ground triangle).
+
+## 2. Thresholds of measures inside .control
+
+Every measure of the first C-element and transmitter benches failed, because `{vdd}/2` written inside `.control` is not substituted from `.param`. Thresholds are now taken from supply vectors (`$&half` after `let half = v(vdd)[0]/2`), and values that a control section needs from parameters come through `.csparam`.
+
+## 3. Whole-channel run time
+
+The first PRBS run at typical took 19 minutes of CPU and had not finished. With a print step of 20 ps, ngspice also capped its internal step at 20 ps, so 100 ns took 89 s (15 min per simulated µs). A print step of 1 ns and reltol of 1e-3 in place of 1e-4 brought it to about 3.5 min per simulated µs on the PRBS. The kit's standard cells are 85% of the transistors, and each PSP evaluation costs about 6 µs, so the logic's transistor count sets the rest (doc/cost.md).
+
+## 4. Level shifter too slow and lopsided
+
+The first level shifter fell in 1.25 ns at slow_hot (limit 1.2 ns) and rose in 0.27 ns at typical. out was taken from the node whose rise waits on a weak long PMOS (0.5/0.9 µm). The pull-down NMOS went from 4 to 6 µm, the PMOS to 0.7/0.45 µm, and the output inverter was skewed (NMOS 2 µm, PMOS 0.7 µm). Delays are now 0.45/0.48 ns at typical and 0.82/0.90 ns at slow_hot (transmitter_block).
+
+## 5. Driver edge spread over the corners
+
+The first tx_driver edges ran from 0.83 ns at fast_cold to 1.50 ns at slow_hot, against 0.6 to 1.2 ns. The last stage's on-resistance was a large share of the edge-setting resistance at slow_hot. The last stage was enlarged to 6/16 µm with two fingers, the predriver to 2/4 µm, and the rppd shortened to 20.5 µm. rppd was chosen over rhigh because its corners spread ±10% at 170 ppm/K against ±25% at −2300 ppm/K. The edge now runs from 0.67 to 1.11 ns (transmitter_block, four corners).
+
+## 6. Logic bench resets and watchdog check
+
+Resets held low from time 0 never reset the data-clocked flops in the RTL, because they saw no falling edge. The Icarus tests now drive a falling reset edge and release it off the clock grid. The watchdog test first counted every monitor edge and accepted 32 clocks as its lower bound, so a watchdog that timed out after 31 clocks passed. It now counts only caught edges and requires 33 to 34 clocks.
+
+## 7. Flop count of the logic
+
+The first logic took 447 CPU s per simulated µs alone at transistor level, partly through its 50 ps print step. Self-clearing edge flags replaced the edge toggles and their acknowledge flops, which took the logic from 23 to 19 flops. It is now about 95 CPU s per simulated µs at slow_cold on its own (logic_gates).
+
+## 8. Deck expression not seen by signoff
+
+`signoff sim` refused the pulses bench because it found no use of `{data_phase}` in `{600n + data_phase*1n}`. Its reader takes the text after `=` up to the first space. The expression is now written without spaces.
+
+## 9. Time step collapse on the receive reset
+
+The powerup run at typical with the transmit side ramped and data at 0 stopped at 3.04 µs with "timestep too small" at reset_rx_n. That net was the bench's 50 Ω straight into the flops' reset gates, with no wire capacitance, which makes a sub-picosecond node. The schematic now carries estimated wire loads of 5 fF on the clock, reset and data ports of the transmitter and receiver, and the same run reaches 3.2 µs (hand rerun of the same deck).
