@@ -32,6 +32,8 @@ wrdata settle.dat data_out vdd_rx
 echo "data_level $&data_level" > settle.info
 echo "supply_reached 1e-6" >> settle.info
 echo "end 4e-6" >> settle.info
-rusage totaltime
+let cpu_seconds = `python3 $ROOT/scripts/cpu_seconds.py`
+let cpu_minutes_per_us = cpu_seconds/60/4
+print cpu_minutes_per_us
 .endc
 .end

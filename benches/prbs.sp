@@ -12,7 +12,7 @@
 .param prbs_end = {prbs_start + 127/bitrate}
 .csparam bit_time = {1/bitrate}
 .csparam prbs_start = {prbs_start}
-.csparam prbs_end = {prbs_end}
+.csparam run_us = {(prbs_end + 20n)*1e6}
 
 .include $ROOT/benches/channel_rig.inc
 
@@ -35,6 +35,8 @@ echo "bit_time $&bit_time" > bits.info
 echo "start $&prbs_start" >> bits.info
 echo "bits 127" >> bits.info
 echo "input_threshold 0.6" >> bits.info
-rusage totaltime
+let cpu_seconds = `python3 $ROOT/scripts/cpu_seconds.py`
+let cpu_minutes_per_us = cpu_seconds/60/run_us
+print cpu_minutes_per_us
 .endc
 .end

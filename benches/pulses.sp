@@ -42,6 +42,5 @@ echo "bit_time 1e-8" > bits.info
 echo "start $&train_start" >> bits.info
 echo "bits $&train_bits" >> bits.info
 echo "input_threshold 0.6" >> bits.info
-rusage totaltime
 .endc
 .end

@@ -30,7 +30,8 @@ the current design, and where.
        same rhigh resistor to the tap and the same capacitance, so both follow
        the tap alike. The tap is decoupled by 2 pF.
      - Rows ``kick`` and ``kick_crossing`` (benches/kick.sp), the powerup
-       rows at fast_cold and the ``triangle_static`` rows. Run at typical.
+       rows at fast_cold and the ``triangle_static`` rows. Run at all four corners in the first whole sign-off run, where the
+       kick_crossing run at slow_cold stopped on a time step.
    * - 2
      - A 1010 pattern at 100 Mb/s sampled by a 50 MHz flop reads as a
        constant, so level-sampling activity detection flips lines during live
@@ -38,8 +39,8 @@ the current design, and where.
      - serious
      - Activity is detected by edge catchers in both logic blocks.
      - logic/tests/test_alias.sv (clock phase swept 0 to 20 ns), row
-       ``pattern_1010`` (supply_current.errors at every corner). Run at
-       typical and in Icarus.
+       ``pattern_1010`` (supply_current.errors at every corner). Run in
+       Icarus and at all four corners.
    * - 3
      - A data pulse during a raised flip goes out on one line only, so the
        next edges can be lost.
@@ -47,14 +48,15 @@ the current design, and where.
      - Per-line abort latch, set while a flip is raised by a pending data
        change, clears when the flip drops. Hazard-free kit mux.
      - logic/tests/test_pulses.sv (1 ns steps), row ``pulses`` at both ends
-       of the data phase window. Icarus run; channel row run at typical.
+       of the data phase window. Icarus run; channel row run at all four
+       corners, where slow_cold at 7 ns stopped on a time step.
    * - 4
      - A 200 ns settle before the PRBS leaves the first bits undefined and
        never overlaps refresh with data.
      - moderate
      - Resets are released at the end of the supply ramp, and data_in holds
        the complement of the first bit for 400 ns before the PRBS.
-     - Locked rows ``prbs``, ``tpd``, ``pwd``. Run at typical.
+     - Locked rows ``prbs``, ``tpd``, ``pwd``. Run at all four corners.
    * - 5
      - A drawn receiver listed only in a configuration of kind models is never
        checked by DRC or LVS.
@@ -68,13 +70,13 @@ the current design, and where.
      - Matched lines, the complement taken from comparator n's complementary
        output, budget 0.7 ns.
      - Locked row ``pwd``, and the prbs bench prints the mean delay of each
-       edge by the length of the run before it. Run at typical.
+       edge by the length of the run before it. Run at all four corners.
    * - 7
      - CI time was budgeted per run, not per simulated time.
      - moderate
      - A budget per simulated microsecond, measured before the rows were
        written.
-     - doc/cost.md records the measured cost. Run at typical and slow_cold.
+     - doc/cost.md records the measured cost, which is over the budget.
    * - 8
      - Small numbers: the ground-ramp node shift left out the wcs capacitor,
        the node's low point at the 3.6 V to 2.7 V crossing, the residue of the
@@ -92,7 +94,8 @@ the current design, and where.
        rising edge, so every flip change is at least 3 ns from a data edge.
        The logic also holds off a flip while a caught edge is pending.
      - Row ``pulses`` at data phases of 3 ns and 7 ns, and
-       logic/tests/test_pulses.sv. Run at typical and in Icarus.
+       logic/tests/test_pulses.sv. Run in Icarus and at all four corners
+       (one run at slow_cold stopped on a time step).
    * - 10
      - No row shows that the output is forced high when refresh stops: every
        power-up row passes on refresh alone, so a dead force_high path goes
@@ -100,7 +103,8 @@ the current design, and where.
      - serious
      - A channel row that stops clock_tx with data_in at 0.
      - Rows ``clock_stop_high``, ``clock_stop_held`` and
-       ``clock_stop_return`` (benches/clock_stop.sp). Run at typical.
+       ``clock_stop_return`` (benches/clock_stop.sp). Run at all four
+       corners.
    * - 11
      - The refresh interval counted the rising flip, but only a flip's fall
        repairs a comparator, so a missed edge could stay wrong for 420 ns.

@@ -37,3 +37,5 @@ The first logic took 447 CPU s per simulated µs alone at transistor level, part
 ## 9. Time step collapse on the receive reset
 
 The powerup run at typical with the transmit side ramped and data at 0 stopped at 3.04 µs with "timestep too small" at reset_rx_n. That net was the bench's 50 Ω straight into the flops' reset gates, with no wire capacitance, which makes a sub-picosecond node. The schematic now carries estimated wire loads of 5 fF on the clock, reset and data ports of the transmitter and receiver, and the same run reaches 3.2 µs (hand rerun of the same deck).
+
+The wire loads did not cure it. The first whole sign-off run stopped four powerup runs the same way, on reset_tx_n at 3.6 ns and 18 ns at fast_cold and on reset_rx_n at 1.44 µs (fast_cold) and 1.98 µs (slow_cold), each while a supply was ramping or a side's kit cells were near zero supply. reltol of 1e-4 failed at the same point. The cause is ngspice's absolute current and voltage tolerances (1 pA, 1 µV) against subthreshold currents of the kit cells near zero supply. abstol of 10 pA and vntol of 10 µV let every one of these runs through in hand reruns of the same decks, and they are now the [spice] options of channel.toml. Both are far below the currents and voltages that any row measures.
