@@ -56,7 +56,7 @@ The table below gives the figures of the specification's rows and of the project
 | 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | ground_ramp |
 | PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | prbs |
 
-The runs that stopped on "timestep too small" did so on the reset nets of the kit cells while a supply ramped. ngspice's absolute tolerances were loosened after that run (doc/failures.md), and hand reruns of three of those decks then completed. The waveform below is from a hand run of the prbs deck at typical with inner nodes saved: the refresh sequence on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
+The runs that stopped on "timestep too small" did so at -40 °C, mostly on the reset nets that feed the kit cells, and their rows stay in signoff/pending (doc/failures.md). The waveform below is from a hand run of the prbs deck at typical with inner nodes saved: the refresh sequence on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
 ![PRBS start at typical](doc/plots/prbs_typical.png)
 

@@ -38,4 +38,12 @@ The first logic took 447 CPU s per simulated µs alone at transistor level, part
 
 The powerup run at typical with the transmit side ramped and data at 0 stopped at 3.04 µs with "timestep too small" at reset_rx_n. That net was the bench's 50 Ω straight into the flops' reset gates, with no wire capacitance, which makes a sub-picosecond node. The schematic now carries estimated wire loads of 5 fF on the clock, reset and data ports of the transmitter and receiver, and the same run reaches 3.2 µs (hand rerun of the same deck).
 
-The wire loads did not cure it. The first whole sign-off run stopped four powerup runs the same way, on reset_tx_n at 3.6 ns and 18 ns at fast_cold and on reset_rx_n at 1.44 µs (fast_cold) and 1.98 µs (slow_cold), each while a supply was ramping or a side's kit cells were near zero supply. reltol of 1e-4 failed at the same point. The cause is ngspice's absolute current and voltage tolerances (1 pA, 1 µV) against subthreshold currents of the kit cells near zero supply. abstol of 10 pA and vntol of 10 µV let every one of these runs through in hand reruns of the same decks, and they are now the [spice] options of channel.toml. Both are far below the currents and voltages that any row measures.
+The wire loads did not cure it. The first whole sign-off run stopped four powerup runs the same way, on reset_tx_n at 3.6 ns and 18 ns at fast_cold and on reset_rx_n at 1.44 µs (fast_cold) and 1.98 µs (slow_cold), and also one kick_crossing run and one pulses run at slow_cold. reltol of 1e-4 failed at the same point. abstol of 10 pA and vntol of 10 µV let three of those decks through in hand reruns, but a whole run with them stopped five other runs at -40 °C (four powerup, one kick_crossing), mostly on the reset nets with every input static. They were taken out again, and the rows whose runs stop stay in signoff/pending with the figures of the runs that finish. The cause is not found yet. Each failing node is a net fed from the bench through 50 Ω into many kit-cell gates, at -40 °C.
+
+## 10. Comparator hysteresis collapsing when hot
+
+The first comparator tripped only 24 mV from its replica at slow_hot. The 8 µm by 1 µm cross-coupled pair had too little loop gain at 125 °C, where mobility is low. A W/L of 32 (16 µm by 0.5 µm) restored it, and the first whole sign-off run gave trip distances less three sigma of 65 mV or more at slow_cold and slow_hot (30 samples each).
+
+## 11. Latch operating point at -40 °C
+
+The operating point of both latches and the C-element failed to converge in 2 of 30 mismatch samples at slow_cold, and ngspice's fallback can leave a latch balanced. The comparator bench ramps its supplies from zero, so each latch takes a defined state.
