@@ -113,3 +113,17 @@ the current design, and where.
      - logic/tests/test_interval.sv checks every interval between
        correct-level edges on each line against 400 ns at every clock phase.
        Icarus run.
+
+2. PRBS waveform at typical
+===========================
+
+A hand run of the prbs deck at typical, with the inner nodes saved, was read
+from 240 ns to 700 ns (doc/plots/prbs_typical.png, made by
+scripts/plot_waves.py). Each node pulses about ±610 mV against its replica,
+far past the trip distance of about 80 mV, and settles back to the replica
+within one bit, while the replica itself follows the tap by about 100 mV.
+Before the PRBS, with data_in at 0, the refresh edges reach each idle line every
+160 ns. The C-element holds its output while comparator p alone or comparator n
+alone is flipped, and data_out stays high from reset release until the first
+refresh sequence has repaired comparator p (303 ns), which is the watchdog's
+intended state after power-up.
