@@ -38,7 +38,7 @@ The first logic took 447 CPU s per simulated µs alone at transistor level, part
 
 The powerup run at typical with the transmit side ramped and data at 0 stopped at 3.04 µs with "timestep too small" at reset_rx_n. That net was the bench's 50 Ω straight into the flops' reset gates, with no wire capacitance, which makes a sub-picosecond node. The schematic now carries estimated wire loads of 5 fF on the clock, reset and data ports of the transmitter and receiver, and the same run reaches 3.2 µs (hand rerun of the same deck).
 
-The wire loads did not cure it. The first whole sign-off run stopped four powerup runs the same way, on reset_tx_n at 3.6 ns and 18 ns at fast_cold and on reset_rx_n at 1.44 µs (fast_cold) and 1.98 µs (slow_cold), and also one kick_crossing run and one pulses run at slow_cold. reltol of 1e-4 failed at the same point. abstol of 10 pA and vntol of 10 µV let three of those decks through in hand reruns, but a whole run with them stopped five other runs at -40 °C (four powerup, one kick_crossing), mostly on the reset nets with every input static. They were taken out again, and the rows whose runs stop stay in signoff/pending with the figures of the runs that finish. The cause is not found yet. Each failing node is a net fed from the bench through 50 Ω into many kit-cell gates, at -40 °C.
+The wire loads did not cure it. The first whole sign-off run stopped four powerup runs the same way, on reset_tx_n at 3.6 ns and 18 ns at fast_cold and on reset_rx_n at 1.44 µs (fast_cold) and 1.98 µs (slow_cold), and also one kick_crossing run and one pulses run at slow_cold. reltol of 1e-4 failed at the same point. abstol of 10 pA and vntol of 10 µV let three of those decks through in hand reruns, but a whole run with them stopped at least seven other runs (four powerup and one kick_crossing at -40 °C, and supply_current at fast_cold and slow_hot), mostly on the reset nets with every input static. They were taken out again, and the rows whose runs stop stay in signoff/pending with the figures of the runs that finish. The cause is not found yet. Each failing node is a net fed from the bench through 50 Ω into many kit-cell gates, at -40 °C.
 
 ## 10. Comparator hysteresis collapsing when hot
 
