@@ -8,10 +8,11 @@
 * 3 to 7 by the interface rule; the row runs both ends.
 * Each pulse starts a refresh sequence after the idle count, and the next
 * pulse comes one 20 ns step later in that sequence than the one before, from
-* 10 ns before its first flip rises to past the last flip's fall. With a 20 ns
-* step every pulse falls data_phase after a clock_tx rising edge and rises
-* data_phase + 10 ns after it, so the two phases of the row put a falling edge
-* 3 ns after a flip change and a rising edge 3 ns before one.
+* 10 ns before its first flip rises to past the last flip's fall. The 170 ns
+* gap puts successive pulses in alternate halves of the clock period, so at
+* each phase of the row both rising and falling edges come data_phase and
+* data_phase + 10 ns after a clock_tx rising edge, 3 ns from a flip change at
+* the ends of the window.
 .param data_phase = 5
 .param tx_on = 0  rx_on = 0  tx_ramp = 200n  rx_ramp = 200n
 .param clock_tx_stop = 1  clock_tx_restart = 2
