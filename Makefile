@@ -33,6 +33,18 @@ prbs: logic
 	signoff sim signoff/channel.toml prbs --corner typical --at bitrate=1e8 \
 	    | grep -Eo '(errors|tpd_ns|pwd_ns)=[^,]*'
 
+# block benches that no row reads, outside CI (benches/blocks.toml)
+BLOCK_BENCHES = transmitter_block celement_block receiver_front logic_gates
+CORNERS      ?= typical slow_hot slow_cold fast_cold
+
+blocks: logic
+	@mkdir -p build/blocks
+	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
+	    log=build/blocks/$$bench.$$corner.log; \
+	    signoff sim benches/blocks.toml $$bench --corner $$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+	    grep "^$$bench " $$log; \
+	done; done
+
 # -----------------------------------------------------------------------------
 # Measurements and generated stimulus
 # -----------------------------------------------------------------------------
@@ -52,7 +64,7 @@ stimulus-check:
 stimulus:
 	$(PYTHON) scripts/make_stimulus.py benches/stimulus.inc
 
-.PHONY: all test clean prbs unit-test scripts-test stimulus-check stimulus
+.PHONY: all test clean prbs blocks unit-test scripts-test stimulus-check stimulus
 
 # -----------------------------------------------------------------------------
 # Logic

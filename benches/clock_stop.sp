@@ -4,10 +4,10 @@
 
 * conditions
 * clock_tx stops while low and restarts 1.2 us later
-.param tx_on = 0  rx_on = 0  tx_ramp = 200n  rx_ramp = 200n
-.param clock_tx_stop = 612n
-.param clock_tx_restart = 1812n
-.param run_end = 2600n
+.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
+.param clock_tx_stop = 452n
+.param clock_tx_restart = 1652n
+.param run_end = 2440n
 .csparam clock_tx_stop = {clock_tx_stop}
 .csparam clock_tx_restart = {clock_tx_restart}
 .csparam run_end = {run_end}

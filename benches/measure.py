@@ -222,7 +222,8 @@ def static(waves, info):
 def clock_stop(waves, info):
     """With data_in at 0, clock_tx stops at 'stop' and restarts at 'restart'.
     high_us: from the stop to data_out going high. drops: low spans between
-    that and the restart. return_us: from the restart to data_out low again."""
+    that and the restart. return_us: from the restart to data_out low again,
+    which must happen before the end of the record."""
     time, data_out, vdd_rx = need(waves, ["time", "data_out", "vdd_rx"], "the waveform")
     stop, restart, end = need(info, ["stop", "restart", "end"], "the info file")
     if not stop < restart < end <= time[-1] + 1e-12:
@@ -236,8 +237,12 @@ def clock_stop(waves, info):
         high_us = (rise - stop) * 1e6
         drops = len(wrong_spans(time, data_out, vdd_rx, 1, rise + 1e-12, restart))
     fall = next((at for at, sense in edges if sense < 0 and at > restart), None)
-    return_us = ((fall if fall is not None else end) - restart) * 1e6
-    low_after = wrong_spans(time, data_out, vdd_rx, 0, fall, end) if fall is not None else [(restart, end)]
+    if fall is None:
+        if value_at(time, data_out, restart) >= half:
+            raise MeasureError("data_out never returned low after clock_tx restarted")
+        fall = restart
+    return_us = (fall - restart) * 1e6
+    low_after = wrong_spans(time, data_out, vdd_rx, 0, fall, end)
     return {"high_us": high_us, "drops": drops, "return_us": return_us, "wrong_after_return": len(low_after)}
 
 

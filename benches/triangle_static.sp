@@ -5,11 +5,11 @@
 * conditions
 .param data_level = 1
 .param ground_slew = 20
-.param tx_on = 0  rx_on = 0  tx_ramp = 200n  rx_ramp = 200n
+.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
 .param clock_tx_stop = 1  clock_tx_restart = 2
-* judged from 600 ns, the triangle runs from 700 ns, and the run ends 200 ns after it
-.param judge_from = 600n
-.param ramp_start = 700n
+* judged from 440 ns, the triangle runs from 540 ns, and the run ends 200 ns after it
+.param judge_from = 440n
+.param ramp_start = 540n
 .param ramp_half = {10/(ground_slew*1e6)}
 .param run_end = {ramp_start + 2*ramp_half + 200n}
 .csparam data_level = {data_level}

@@ -30,8 +30,8 @@ the current design, and where.
        same rhigh resistor to the tap and the same capacitance, so both follow
        the tap alike. The tap is decoupled by 2 pF.
      - Rows ``kick`` and ``kick_crossing`` (benches/kick.sp), the powerup
-       rows at fast_cold and the ``triangle_static`` rows. Run at all four corners in the first whole sign-off run, where the
-       kick_crossing run at slow_cold stopped on a time step.
+       rows at fast_cold and the ``triangle_static`` rows. Run at all four corners in the whole sign-off run recorded in
+       doc/cost.md.
    * - 2
      - A 1010 pattern at 100 Mb/s sampled by a 50 MHz flop reads as a
        constant, so level-sampling activity detection flips lines during live
@@ -49,7 +49,8 @@ the current design, and where.
        change, clears when the flip drops. Hazard-free kit mux.
      - logic/tests/test_pulses.sv (1 ns steps), row ``pulses`` at both ends
        of the data phase window. Icarus run; channel row run at all four
-       corners, where slow_cold at 7 ns stopped on a time step.
+       corners in the whole sign-off run recorded in doc/cost.md (runs that
+       stop are listed in signoff/pending).
    * - 4
      - A 200 ns settle before the PRBS leaves the first bits undefined and
        never overlaps refresh with data.
@@ -95,7 +96,8 @@ the current design, and where.
        The logic also holds off a flip while a caught edge is pending.
      - Row ``pulses`` at data phases of 3 ns and 7 ns, and
        logic/tests/test_pulses.sv. Run in Icarus and at all four corners
-       (one run at slow_cold stopped on a time step).
+       in the whole sign-off run recorded in doc/cost.md (runs that stop are
+       listed in signoff/pending).
    * - 10
      - No row shows that the output is forced high when refresh stops: every
        power-up row passes on refresh alone, so a dead force_high path goes
@@ -117,13 +119,58 @@ the current design, and where.
 2. PRBS waveform at typical
 ===========================
 
-A hand run of the prbs deck at typical, with the inner nodes saved, was read
-from 240 ns to 700 ns (doc/plots/prbs_typical.png, made by
-scripts/plot_waves.py). Each node pulses about ±610 mV against its replica,
-far past the trip distance of about 80 mV, and settles back to the replica
-within one bit, while the replica itself follows the tap by about 100 mV.
-Before the PRBS, with data_in at 0, the refresh edges reach each idle line every
-160 ns. The C-element holds its output while comparator p alone or comparator n
+The prbs deck that ``signoff run signoff/channel.toml`` wrote for typical was
+run again by hand with the inner nodes saved (same netlist and options, so the
+same solution: 0 errors, tpd 3.475 ns, pwd 0.161 ns, schematic), and read from
+60 ns to 700 ns (doc/plots/prbs_typical.png, made by scripts/plot_waves.py).
+Each node pulses about ±610 mV against its replica, far past the trip distance
+of about 80 mV, and decays back to the replica within about 10 ns. Before the
+PRBS, with data_in at 0, a refresh flip reaches each idle line every 160 ns
+(line p rises at 82 ns and falls at 122 ns, line n at 162 ns and 202 ns, and so
+on). The C-element holds its output while comparator p alone or comparator n
 alone is flipped, and data_out stays high from reset release until the first
-refresh sequence has repaired comparator p (303 ns), which is the watchdog's
-intended state after power-up.
+refresh flip on line p has fallen (data_out falls at 124 ns, 2.1 ns after it),
+which is the watchdog's intended state after power-up. The quiet line's node
+moved by 0.9 mV against its replica during the line p fall at 282 ns.
+
+A refresh edge was read step by step for trapezoidal ringing (the line p fall
+at 282 ns). The driver's last stage output alternates from one time step to the
+next by up to ±30 mV for about 6 ns after the edge, and comparator p's output
+by up to ±70 mV just after it switches low, until a clock breakpoint shortens
+the step. Both are low-impedance nodes much faster than the 0.1 to 1 ns steps.
+The top plate behind the driver's edge resistor, both receiving nodes and both
+replicas show no step-to-step alternation, and the ringing is far from every
+logic threshold, so it moves no figure. The same reading at 1 ns steps in a
+static state of the fast_cold powerup deck showed ±12 mV on the driver output
+(doc/failures.md, entry 12).
+
+3. Findings of the corner review
+================================
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by (run)
+   * - 12
+     - Runs at -40 °C stop with "timestep too small". Each stopping step is
+       NaN in every node, and ngspice retries a rejected step from the last
+       iterate for OSDI devices, so one NaN ends the run.
+     - serious
+     - Clock and reset ports driven by kit buffers on each side's logic rail,
+       clocks that swing that rail, cshunt of 10 aF, trapezoidal and KLU for
+       every deck. The stops remain; where they come from was not found.
+     - doc/failures.md entry 12 (hand reruns listed there); the runs that
+       still stop are listed in signoff/pending with the figures of the rest.
+   * - 13
+     - CI takes longer than the 30 minutes aimed at.
+     - moderate
+     - The kick row on a front-end deck without logic, the block benches out
+       of CI (``make blocks``), supply ramps of 50 ns in place of 200 ns, so each channel deck starts its pattern 160 ns sooner,
+       trapezoidal and KLU.
+     - doc/cost.md records each whole run's wall time and the cost of each
+       deck; ci_time stays in signoff/pending with its figure.

@@ -36,11 +36,11 @@ def main(data, start, stop, out):
     axes[1].plot(time, wave(PREFIX + "tx_n)"), label="top plate n")
     axes[1].set_ylabel("V")
     for line in ("p", "n"):
-        node, replica = wave(PREFIX + f"rx_{line})"), wave(PREFIX + f"xreceiver.replica_{line})")
+        node, replica = wave(PREFIX + f"xreceiver.node_{line})"), wave(PREFIX + f"xreceiver.replica_{line})")
         axes[2].plot(time, [(high - low) * 1e3 for high, low in zip(node, replica)], label=f"node {line} - replica {line}")
     axes[2].set_ylabel("mV")
-    axes[3].plot(time, wave(PREFIX + "xreceiver.compare_p)"), label="comparator p out")
-    axes[3].plot(time, wave(PREFIX + "xreceiver.compare_nb)"), label="comparator n out_b")
+    axes[3].plot(time, wave(PREFIX + "xreceiver.xcore.compare_p)"), label="comparator p out")
+    axes[3].plot(time, wave(PREFIX + "xreceiver.xcore.compare_nb)"), label="comparator n out_b")
     axes[3].set_ylabel("V")
     axes[3].set_xlabel("time (ns)")
     for axis in axes:

@@ -185,6 +185,12 @@ class Static(unittest.TestCase):
                                      {"stop": 1e-6, "restart": 3e-6, "end": 4e-6})
         self.assertAlmostEqual(figures["high_us"], 2.0, delta=0.01)
 
+    def test_clock_stop_output_never_returns_fails(self):
+        time, out = steps([(0, 0.0), (1.6e-6, 3.3)], 4e-6)
+        with self.assertRaises(measure.MeasureError):
+            measure.clock_stop({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
+                               {"stop": 1e-6, "restart": 3e-6, "end": 3.5e-6})
+
 
 # -----------------------------------------------------------------------------
 # Single-line edges

@@ -1,0 +1,40 @@
+* =============================================================================
+* receiver_core.spice  Barrier, node bias, comparators and C-element
+* =============================================================================
+
+.include barrier.spice
+.include rx_bias.spice
+.include comparator.spice
+.include celement.spice
+
+* The receiving nodes and replicas are ports, so that a bench can drive the
+* comparators directly with ramps that the barrier would block.
+.subckt receiver_core tx_p tx_n node_p node_n replica_p replica_n
++ monitor_in_p monitor_in_n set data_out vdd vss
+
+* barrier and node bias
+Xbarrier   tx_p tx_n node_p node_n                                   barrier
+Xbias      node_p node_n replica_p replica_n tap vbias vdd vss       rx_bias
+
+* one comparator per line, each against its own replica
+Xcomp_p    node_p replica_p compare_p monitor_in_p vbias vdd vss     comparator
+Xcomp_n    node_n replica_n monitor_in_n compare_nb vbias vdd vss    comparator
+
+* recombination
+* The C-element takes comparator n's complementary output, not an added inverter,
+* so both signal paths pass through the same gates. Each comparator's other
+* output goes to the monitor, so every comparator output carries one gate load.
+Xcelement  compare_p compare_nb set data_out vdd vss                 celement
+
+* wire loads
+XCW1       compare_p    vss cparasitic c=5f
+XCW2       compare_nb   vss cparasitic c=5f
+XCW3       monitor_in_p vss cparasitic c=5f
+XCW4       monitor_in_n vss cparasitic c=5f
+XCW5       node_p       vss cparasitic c=10f
+XCW6       node_n       vss cparasitic c=10f
+XCW7       replica_p    vss cparasitic c=10f
+XCW8       replica_n    vss cparasitic c=10f
+XCW9       data_out     vss cparasitic c=5f
+
+.ends receiver_core

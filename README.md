@@ -14,7 +14,7 @@ sumcoupler is a capacitive isolation channel for IHP SG13G2. It carries a 100 Mb
                                         comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
 ```
 
-Each block is one SPICE subcircuit in circuits/. The levels above the leaves (transmitter.spice, receiver.spice, channel.spice) are netlists that the benches include. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys and simulated in every channel bench as the kit's standard cells at transistor level.
+Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice, receiver_core.spice (barrier, rx_bias, both comparators and the C-element with its buffer, the part of the receiver that is to be drawn), receiver.spice (the core with rx_monitor, rx_watchdog and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys and simulated in every channel bench as the kit's standard cells at transistor level.
 
 ## 2. Interface
 
@@ -35,28 +35,28 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows. The typical column is from `signoff sim signoff/channel.toml BENCH --corner typical` runs, and the worst column is the worst of the four corners (typical, slow_hot, slow_cold, fast_cold) in the first whole `signoff run signoff/channel.toml`. Every figure is from the schematic, with the logic as synthesised kit cells at transistor level. Rows that are not met or not built are listed in signoff/pending.
+The table below gives the figures of the specification's rows and of the project's own rows, from the whole `signoff run signoff/channel.toml` of 23 December 2026 (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). Every figure is from the schematic, with the logic as synthesised kit cells at transistor level. Rows that are not met or not built are listed in signoff/pending.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
 | PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | prbs |
-| Propagation delay | ≤ 8 ns | 3.35 ns | 5.12 ns (slow_hot) | prbs |
-| Pulse-width distortion | ≤ 1 ns | 0.12 ns | 0.34 ns (slow_cold) | prbs |
+| Propagation delay | ≤ 8 ns | 3.48 ns | 5.15 ns (slow_hot) | prbs |
+| Pulse-width distortion | ≤ 1 ns | 0.16 ns | 0.33 ns (slow_cold) | prbs |
 | Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | ground_ramp |
-| Last wrong output after a supply ramp | ≤ 1 µs | 0.36 µs | 0.46 µs (fast_cold), 4 of 16 runs stopped on a time step (see below) | powerup |
+| Last wrong output after a supply ramp | ≤ 1 µs | 0 µs (transmit side ramped, data 1) | 0.38 µs (fast_cold); 8 of 16 runs stopped on a time step, 3 of them at typical | powerup |
 | Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 65.2 mV (slow_cold, trip_p_rise) | comparator |
-| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.45 mA | typical only | supply_current |
+| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.47 mA | typical only | supply_current |
 | Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | supply_current |
 | Quiet line's kick, node against replica | ≤ 10 mV | 1.09 mV | 1.23 mV (fast_cold) | kick |
-| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.24 mV, slow_cold stopped on a time step | kick |
-| Bit errors of pulses across a refresh sequence | 0 | 0 | 0, slow_cold at 7 ns stopped on a time step | pulses |
-| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | triangle_static |
-| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.64 µs | 0.66 µs (fast_cold) | clock_stop |
-| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.12 µs | 0.14 µs (fast_cold) | clock_stop |
+| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.24 mV (fast_cold) | kick |
+| Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | pulses |
+| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans in the 6 runs that finished; 2 stopped on a time step at -40 °C | triangle_static |
+| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | clock_stop |
+| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | clock_stop |
 | 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | ground_ramp |
-| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | prbs |
+| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 at three corners; slow_cold stopped on a time step | prbs |
 
-The runs that stopped on "timestep too small" did so at -40 °C, mostly on the reset nets that feed the kit cells, and their rows stay in signoff/pending (doc/failures.md). The waveform below is from a hand run of the prbs deck at typical with inner nodes saved: the refresh sequence on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
+The runs that stopped on "timestep too small" stopped on a step where ngspice's solution was NaN in every node; the cause was not found, and their rows stay in signoff/pending (doc/failures.md, entry 12). The waveform below is from a hand run of the prbs deck at typical with inner nodes saved: the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
 ![PRBS start at typical](doc/plots/prbs_typical.png)
 
@@ -80,9 +80,9 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a file, and the transmitter, receiver and channel netlists |
+| circuits/ | one subcircuit a file, and the transmitter, receiver core, receiver and channel netlists |
 | logic/ | tx_refresh.sv, rx_watchdog.sv, the synthesis script and the Icarus tests |
-| benches/ | ngspice decks, the rig around the channel, the generated stimulus and measure.py |
+| benches/ | ngspice decks, the rig around the channel, the generated stimulus, measure.py, and blocks.toml for the block benches that no row reads (`make blocks`, outside CI) |
 | scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output) |
 | signoff/ | channel.toml, the locked limits and the pending list |
 | tests/ | known-answer tests of the measurements, with their cases |

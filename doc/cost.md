@@ -2,20 +2,40 @@
 
 ## 1. Whole-channel runs
 
-Every channel bench simulates the whole channel with the logic as kit standard cells at transistor level. The kit cells are 974 of the roughly 1100 MOS devices, and each PSP evaluation costs about 6 µs, so the device load takes most of the run time. The table below gives the cost measured so far, in minutes of one thread per simulated microsecond.
+Every channel bench simulates the whole channel with the logic as kit standard cells at transistor level, except the kick deck, which has no logic. The kit cells are 974 of the roughly 1100 MOS devices, and each PSP evaluation costs about 6 µs, so the device load takes most of the run time. The tables below give cost in minutes of one thread per simulated microsecond.
+
+### 1.1 Before the current settings
 
 | Run | Corner | Simulated | CPU | min/µs | Conditions |
 |---|---|---|---|---|---|
-| prbs, 100 and 200 Mb/s together | typical | 3.17 µs | 12.2 min | 3.8 | `signoff sim`, two runs in parallel with other designers' runs on the machine |
+| prbs, 100 and 200 Mb/s together | typical | 3.17 µs | 12.2 min | 3.8 | `signoff sim`, gear, 50 Ω port drives, two runs in parallel with other designers' runs on the machine |
 | 300 ns of the prbs deck, hand run | typical | 0.3 µs | 0.54 min | 1.8 | supply ramp, reset and refresh only, machine otherwise idle |
 | powerup, transmit side ramped, data 0, to 3.2 µs, hand run | typical | 3.2 µs | 7.3 min | 2.3 | three runs in parallel |
-| first whole `signoff run` of channel.toml | all four | about 153 µs | 430 min | 2.8 | 8 cores, 62 minutes of wall time |
-| powerup, whole 4 µs runs, data at 1, either side ramped | slow_cold | 4 µs | 10.1 and 10.8 min | 2.5 and 2.7 | CI run on a clean clone, 8 runs in parallel, with the looser tolerances of doc/failures.md entry 9 |
-| prbs at 100 Mb/s | typical | 1.9 µs | 7.0 min | 3.7 | the same CI run |
+| first whole `signoff run` of channel.toml | all four | about 153 µs | 430 min | 2.8 | gear, 8 cores, 62 minutes of wall time |
 | logic alone (logic_gates) | slow_cold | 1.55 µs | 2.4 min | 1.6 | kit cells only |
 
-The plan budgeted 0.75 min/µs at slow_cold, and the measured cost is three to five times that (2.5 to 2.7 min/µs for a whole powerup run at slow_cold). The budget assumed far fewer devices in the logic. The print step caps ngspice's internal step, so every channel deck uses a 1 ns print step, and reltol is 1e-3. Each powerup and prbs run now prints cpu_minutes_per_us, read from /proc by scripts/cpu_seconds.py, so the figures of each CI run are in its report.
+### 1.2 Current settings
+
+The settings are trapezoidal integration, KLU, cshunt of 10 aF and kit buffers on the clock and reset ports (doc/failures.md, entry 12). The figures below are from the whole `signoff run signoff/channel.toml` of 23 December 2026 in the working tree, 8 runs in parallel on 8 cores, each run's time read from its deck and log files. Runs that stopped are left out of the ranges.
+
+| Deck | Runs that finished | Simulated per run | min/µs (range) | min/µs (mean) |
+|---|---|---|---|---|
+| prbs (100 and 200 Mb/s) | 7 of 8 | 1.74 µs and 1.10 µs | 4.7 to 6.4 | 5.5 |
+| ground_ramp | 8 of 8 | 1.74 µs | 4.2 to 6.4 | 5.1 |
+| powerup | 8 of 16 | 4 µs | 3.4 to 4.4 | 3.9 |
+| supply_current | 4 of 4 | 1.27 µs | 5.4 to 6.1 | 5.7 |
+| pulses | 8 of 8 | 2.74 µs | 3.3 to 4.2 | 3.6 |
+| triangle_static | 6 of 8 | 1.74 µs | 3.8 to 4.5 | 4.0 |
+| clock_stop | 4 of 4 | 2.44 µs | 2.9 to 3.3 | 3.0 |
+| kick (no logic) | 8 of 8 | 0.68 µs | 0.07 to 0.24 | 0.13 |
+
+The whole run simulated 131 µs in 526 minutes of one thread (user time 522 minutes), 4.0 min/µs on average. Three hand runs of the first 800 ns of the prbs deck at typical, run together with that sign-off run, gave 4.17 min/µs under trapezoidal with cshunt, 4.21 without cshunt and 5.47 under gear, so gear costs about 31% more than trapezoidal and cshunt costs nothing measurable. Earlier decks run alone or three at a time measured 1.8 to 2.3 min/µs (section 1.1), which suggests that 8 runs in parallel on this machine slow each run by a factor of up to 2; this was not measured on the current decks. The plan budgeted 0.75 min/µs at slow_cold; the budget assumed far fewer devices in the logic. Each powerup and prbs run prints cpu_minutes_per_us, read from /proc by scripts/cpu_seconds.py.
 
 ## 2. CI
 
-One whole run of `signoff run signoff/channel.toml` took 62 minutes of wall time on 8 cores, against the 30 minutes aimed at, and it is listed in signoff/pending. The 16 powerup runs of 4 µs are 40% of the simulated time.
+| Attempt | Changes | Whole run, 8 cores | Where |
+|---|---|---|---|
+| 1 | first whole run: gear, 50 Ω port drives, 200 ns supply ramps, block benches in CI | 62 minutes | CI run on a clean clone |
+| 2 | kick on a front-end deck without logic; the four block benches out of CI (`make blocks`); 50 ns supply ramps, so each channel deck starts its pattern 160 ns sooner; trapezoidal and KLU; powerup listed first | 70.5 minutes (`signoff run` alone, working tree) | 23 December 2026 |
+
+Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. ci_time stays in signoff/pending with its figure.

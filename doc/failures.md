@@ -47,3 +47,15 @@ The first comparator tripped only 24 mV from its replica at slow_hot. The 8 µm 
 ## 11. Latch operating point at -40 °C
 
 The operating point of both latches and the C-element failed to converge in 2 of 30 mismatch samples at slow_cold, and ngspice's fallback can leave a latch balanced. The comparator bench ramps its supplies from zero, so each latch takes a defined state.
+
+## 12. Time-step stops at -40 °C: what they are
+
+Entry 9 left powerup, kick_crossing and pulses runs at -40 °C stopping with "timestep too small" on the reset nets. Every stop then sat on a clock or reset net that the rig drove from a 50 Ω source straight into kit-cell gates. The rig now drives each clock and reset port through a kit buffer (sg13g2_buf_2) on that side's logic rail with 20 fF of wire, and each clock source swings that side's rail, so that no buffer input is driven above its own supply while the rail ramps. The stops did not go away: in the powerup runs at fast_cold and slow_cold, 5 of 8 still stopped, now named on the port buffer's internal node. The runs below are hand reruns of the stopped decks in /tmp, with the decks and cells that `signoff sim signoff/channel.toml powerup --corner fast_cold,slow_cold` wrote.
+
+- **The stopping step is NaN.** With `set ngdebug`, ngspice reported every node NaN at the stopping step (slow_cold, transmit side ramped, data 0, stop at 1.024 µs). The node that the stop message names is only the first node in ngspice's numbering that fails the convergence test, which is why moving the port buffers after the channel in the netlist moved the name to the transmit driver.
+- **Why one NaN ends the run.** After a rejected Newton step, ngspice cuts the step by 8 and retries, but it does not restore the solution. Its built-in devices predict their branch voltages from their own state vectors, while OSDI devices (the kit's PSP103 MOS and r3_cmc resistors) are evaluated at the last iterate, so once an iterate is NaN every retry starts from NaN and the step falls to 1.25e-21 s. This is read from ngspice's transient loop and its OSDI load routine, and it is what the runs show: every stop runs down to that step.
+- **Where it comes from was not found.** A front-end deck with no logic (kick, typical, with trapezoidal damping xmu=0.4) stopped the same way at 12.4 ns, in the middle of a 20 ns supply ramp, where no node was switching; the operating point of every device at the last accepted step showed no NaN or infinity. Removing any block, resistor model or option moved or removed the stop, so bisection by removal could not name a device. The step is deterministic: the same deck stops at the same instant every time, and itl4 of 5 or 10 stopped four powerup decks at the same instants.
+- **What was tried** (full powerup runs at fast_cold and slow_cold, 8 runs each, unless said): trapezoidal with cshunt of 10 aF and KLU, 5 stopped; the same with vntol of 10 µV, 5 stopped; trapezoidal damped with xmu=0.4, 5 stopped, and the kick deck at typical and both pulses runs at slow_cold stopped too; itl4=5 on four stopped decks, stopped at the same instants; ideal resistors in place of the kit's r3_cmc, 3 of 8 stopped; gear with cshunt and KLU, 2 of 8 stopped by the time the run was cut, with every run slower than under trapezoidal; trtol=1 ran past the stop points of all four decks tried but took more than twice the time, so it was cut. Earlier, in hand runs cut short: gmin 1e-10, pivtol and pivrel, and reltol 1e-4 under gear, each stopped.
+- **Trapezoidal rings.** In the fast_cold powerup deck with data at 1, at 1 ns steps in a static state after a refresh edge, the transmit driver output alternated by ±12 mV, the predriver by ±9 mV and the comparator output by ±8 mV from one step to the next: trapezoidal integration's undamped ringing on nodes much faster than the step. It settles when a step is taken shorter and is far below any threshold (doc/design_review.rst, section 2, reads a refresh edge at typical). At typical, kick was 1.09 mV under gear on the whole-channel deck and 1.09 mV under trapezoidal on the kick deck; tpd went from 3.35 ns to 3.48 ns and pwd from 0.12 ns to 0.16 ns between the gear run with 50 Ω port drives and the current setting, a shift of the order of the integration error at reltol 1e-3 and far inside both limits.
+
+The setting kept for every deck is trapezoidal with cshunt of 10 aF and KLU (channel.toml), the fastest tried. The port buffers stay, because they are how the chip feeds those ports. In the whole sign-off run of 23 December 2026 under this setting, 8 of 16 powerup runs (3 of them at typical), 2 of 8 triangle_static runs at -40 °C and the 200 Mb/s prbs run at slow_cold stopped this way, while kick_crossing and every pulses run finished and met their rows. Gear stopped fewer runs in the one whole run made under it (4 of 16 powerup runs, with 50 Ω port drives), so a whole run under gear, at about 31% more cost, is the next attempt. The runs that still stop are listed in signoff/pending with the figures of those that finish.
