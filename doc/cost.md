@@ -36,6 +36,6 @@ The whole run simulated 131 µs in 526 minutes of one thread (user time 522 minu
 | Attempt | Changes | Whole run, 8 cores | Where |
 |---|---|---|---|
 | 1 | first whole run: gear, 50 Ω port drives, 200 ns supply ramps, block benches in CI | 62 minutes | CI run on a clean clone |
-| 2 | kick on a front-end deck without logic; the four block benches out of CI (`make blocks`); 50 ns supply ramps, so each channel deck starts its pattern 160 ns sooner; trapezoidal and KLU; powerup listed first | 70.5 minutes (`signoff run` alone, working tree) | 23 December 2026 |
+| 2 | kick on a front-end deck without logic; the four block benches out of CI (`make blocks`); 50 ns supply ramps, so each channel deck starts its pattern 160 ns sooner; trapezoidal and KLU; powerup listed first | 70.5 minutes (`signoff run` alone, working tree); 71.9 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN) | working tree, then a clean clone with an empty HOME, 23 December 2026, one after the other on an otherwise idle machine |
 
-Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. ci_time stays in signoff/pending with its figure.
+Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. The same runs stopped in both, as the decks are deterministic. ci_time stays in signoff/pending with its figure.
