@@ -33,17 +33,18 @@ prbs: logic
 	signoff sim signoff/channel.toml prbs --corner typical --at bitrate=1e8 \
 	    | grep -Eo '(errors|tpd_ns|pwd_ns)=[^,]*'
 
-# block benches that no row reads, outside CI (benches/blocks.toml)
+# block benches that no row reads, outside CI (benches/blocks.toml);
+# one signoff sim a bench runs its corners in parallel
 BLOCK_BENCHES = transmitter_block celement_block receiver_front logic_gates
-CORNERS      ?= typical slow_hot slow_cold fast_cold
+CORNERS      ?= typical,slow_hot,slow_cold,fast_cold
 
 blocks: logic
 	@mkdir -p build/blocks
-	@for bench in $(BLOCK_BENCHES); do for corner in $(CORNERS); do \
-	    log=build/blocks/$$bench.$$corner.log; \
-	    signoff sim benches/blocks.toml $$bench --corner $$corner > $$log 2>&1 || { cat $$log; exit 1; }; \
+	@for bench in $(BLOCK_BENCHES); do \
+	    log=build/blocks/$$bench.log; \
+	    signoff sim benches/blocks.toml $$bench --corner $(CORNERS) > $$log 2>&1 || { cat $$log; exit 1; }; \
 	    grep "^$$bench " $$log; \
-	done; done
+	done
 
 # -----------------------------------------------------------------------------
 # Measurements and generated stimulus

@@ -4,8 +4,8 @@
 
 * conditions
 * clock_tx stops while low and restarts 1.2 us later
-.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
-.param clock_tx_stop = 452n
+.include $ROOT/benches/settled_start.inc
+.param clock_tx_stop = {settled + 12n}
 .param clock_tx_restart = 1652n
 .param run_end = 2440n
 .csparam clock_tx_stop = {clock_tx_stop}

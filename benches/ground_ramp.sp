@@ -6,9 +6,9 @@
 * conditions
 .param bitrate = 1e8
 .param ground_slew = 20
-.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
+.include $ROOT/benches/settled_start.inc
 .param clock_tx_stop = 1  clock_tx_restart = 2
-.param prbs_start = {440n + 5n}
+.param prbs_start = {settled + 5n}
 .param prbs_end = {prbs_start + 127/bitrate}
 * the triangle starts 100 ns into the PRBS and ends within it at 20 V/us and faster
 .param ramp_start = {prbs_start + 100n}

@@ -5,10 +5,10 @@
 
 * conditions
 .param bitrate = 1e8
-.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
+.include $ROOT/benches/settled_start.inc
 .param clock_tx_stop = 1  clock_tx_restart = 2
 * data edges fall 5 ns after a clock_tx rising edge, mid-way in the allowed 3 to 7 ns
-.param prbs_start = {440n + 5n}
+.param prbs_start = {settled + 5n}
 .param prbs_end = {prbs_start + 127/bitrate}
 .csparam bit_time = {1/bitrate}
 .csparam prbs_start = {prbs_start}

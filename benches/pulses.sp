@@ -14,9 +14,9 @@
 * data_phase + 10 ns after a clock_tx rising edge, 3 ns from a flip change at
 * the ends of the window.
 .param data_phase = 5
-.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
+.include $ROOT/benches/settled_start.inc
 .param clock_tx_stop = 1  clock_tx_restart = 2
-.param train_start = {440n+data_phase*1n}
+.param train_start = {settled + data_phase*1n}
 .param train_gap = 170n
 .param train_end = {train_start + 9*train_gap + 36*20n}
 .csparam train_start = {train_start}

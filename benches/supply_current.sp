@@ -3,10 +3,10 @@
 .include $ROOT/circuits/channel.spice
 
 * conditions
-.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
+.include $ROOT/benches/settled_start.inc
 .param clock_tx_stop = 1  clock_tx_restart = 2
 * 1010 at half the clock rate, edges 5 ns after each clock_tx rising edge
-.param pattern_start = {440n + 5n}
+.param pattern_start = {settled + 5n}
 .param pattern_bits = 80
 .param pattern_end = {pattern_start + pattern_bits*10n}
 * current is averaged over 20 whole clock periods well inside the pattern

@@ -5,10 +5,10 @@
 * conditions
 .param data_level = 1
 .param ground_slew = 20
-.param tx_on = 0  rx_on = 0  tx_ramp = 50n  rx_ramp = 50n
+.include $ROOT/benches/settled_start.inc
 .param clock_tx_stop = 1  clock_tx_restart = 2
 * judged from 440 ns, the triangle runs from 540 ns, and the run ends 200 ns after it
-.param judge_from = 440n
+.param judge_from = {settled}
 .param ramp_start = 540n
 .param ramp_half = {10/(ground_slew*1e6)}
 .param run_end = {ramp_start + 2*ramp_half + 200n}
