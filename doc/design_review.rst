@@ -157,15 +157,20 @@ static state of the fast_cold powerup deck showed ±12 mV on the driver output
      - Fix
      - Covered by (run)
    * - 12
-     - Runs at -40 °C stop with "timestep too small". Each stopping step is
-       NaN in every node, and ngspice retries a rejected step from the last
+     - Runs stop with "timestep too small", at -40 °C and at typical. In the
+       stopping step the Newton iterates of a regenerating latch (an edge
+       catcher, a flop or a comparator latch) run away to 1e5 to 1e9 V, where
+       PSP103 gives NaN, and ngspice retries a rejected step from the last
        iterate for OSDI devices, so one NaN ends the run.
      - serious
      - Clock and reset ports driven by kit buffers on each side's logic rail,
        clocks that swing that rail, cshunt of 10 aF, trapezoidal and KLU for
-       every deck. The stops remain; where they come from was not found.
-     - doc/failures.md entry 12 (hand reruns listed there); the runs that
-       still stop are listed in signoff/pending with the figures of the rest.
+       every deck. The stops remain: Sparse and a longest step of 0.25 ns
+       moved them, and a chgtol of 0.1 fC, under which both runs tried whole
+       finished, more than doubles the cost, past what CI bears.
+     - doc/failures.md entries 12 and 13 (hand reruns listed there, read with
+       a wrapper around the OSDI models' eval); the runs that still stop are
+       listed in signoff/pending with the figures of the rest.
    * - 13
      - CI takes longer than the 30 minutes aimed at.
      - moderate

@@ -56,7 +56,7 @@ The table below gives the figures of the specification's rows and of the project
 | 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | ground_ramp |
 | PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 at three corners; slow_cold stopped on a time step | prbs |
 
-The runs that stopped on "timestep too small" stopped on a step where ngspice's solution was NaN in every node; the cause was not found, and their rows stay in signoff/pending (doc/failures.md, entry 12). The waveform below is from a hand run of the prbs deck at typical with inner nodes saved: the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
+The runs that stopped on "timestep too small" stopped where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A smaller charge tolerance lets such runs finish but more than doubles the cost, so their rows stay in signoff/pending (doc/failures.md, entries 12 and 13). The waveform below is from a hand run of the prbs deck at typical with inner nodes saved: the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
 ![PRBS start at typical](doc/plots/prbs_typical.png)
 
@@ -82,7 +82,7 @@ The repository is laid out as follows.
 |---|---|
 | circuits/ | one subcircuit a file, and the transmitter, receiver core, receiver and channel netlists |
 | logic/ | tx_refresh.sv, rx_watchdog.sv, the synthesis script and the Icarus tests |
-| benches/ | ngspice decks, the rig around the channel, the generated stimulus, measure.py, and blocks.toml for the block benches that no row reads (`make blocks`, outside CI) |
+| benches/ | ngspice decks, the rig around the channel and the supply ramps and start time that the channel decks share, the generated stimulus, measure.py, and blocks.toml for the block benches that no row reads (`make blocks`, outside CI) |
 | scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output) |
 | signoff/ | channel.toml, the locked limits and the pending list |
 | tests/ | known-answer tests of the measurements, with their cases |

@@ -36,6 +36,22 @@ The whole run simulated 131 µs in 526 minutes of one thread (user time 522 minu
 | Attempt | Changes | Whole run, 8 cores | Where |
 |---|---|---|---|
 | 1 | first whole run: gear, 50 Ω port drives, 200 ns supply ramps, block benches in CI | 62 minutes | CI run on a clean clone |
-| 2 | kick on a front-end deck without logic; the four block benches out of CI (`make blocks`); 50 ns supply ramps, so each channel deck starts its pattern 160 ns sooner; trapezoidal and KLU; powerup listed first | 70.5 minutes (`signoff run` alone, working tree); 71.9 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN) | working tree, then a clean clone with an empty HOME, 23 December 2026, one after the other on an otherwise idle machine |
+| 2 | kick on a front-end deck without logic; the four block benches out of CI (`make blocks`); 50 ns supply ramps, so each channel deck starts its pattern 160 ns sooner; trapezoidal and KLU; powerup listed first among the benches, which did not change the order of the runs, as signoff starts them in the order of the rows that read them | 70.5 minutes (`signoff run` alone, working tree); 71.9 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN) | working tree, then a clean clone with an empty HOME, 23 December 2026, one after the other on an otherwise idle machine |
 
 Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. The same runs stopped in both, as the decks are deterministic. ci_time stays in signoff/pending with its figure.
+
+## 3. Settings tried against the time-step stops
+
+The first 800 ns of the prbs deck at typical (supply ramps, resets, the first refresh sequence and 350 ns of PRBS), each setting a hand run in /tmp with six to eight runs in parallel on the 8 cores, 23 December 2026 (doc/failures.md, entry 13).
+
+| Setting | min/µs | Against trapezoidal with KLU |
+|---|---|---|
+| trapezoidal, KLU, cshunt 10 aF (the setting kept) | 2.79 | — |
+| the same with Sparse in place of KLU | 2.96 | +6% |
+| longest step 0.5 ns | 2.88 | +3% |
+| longest step 0.25 ns | 3.16 | +13% |
+| Sparse, longest step 0.5 ns | 3.10 | +11% |
+| chgtol 1 fC | 4.41 | +58% |
+| chgtol 0.1 fC | 6.22 | +123% |
+
+A smaller chgtol brings the charges of the logic's internal nodes under truncation-error control, and at 0.1 fC both runs tried whole finished (doc/failures.md, entry 13); scaled from a CI run of 72 minutes, 1 fC and 0.1 fC would take it to about 114 and 160 minutes, against a limit of 120.

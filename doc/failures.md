@@ -59,3 +59,17 @@ Entry 9 left powerup, kick_crossing and pulses runs at -40 °C stopping with "ti
 - **Trapezoidal rings.** In the fast_cold powerup deck with data at 1, at 1 ns steps in a static state after a refresh edge, the transmit driver output alternated by ±12 mV, the predriver by ±9 mV and the comparator output by ±8 mV from one step to the next: trapezoidal integration's undamped ringing on nodes much faster than the step. It settles when a step is taken shorter and is far below any threshold (doc/design_review.rst, section 2, reads a refresh edge at typical). At typical, kick was 1.09 mV under gear on the whole-channel deck and 1.09 mV under trapezoidal on the kick deck; tpd went from 3.35 ns to 3.48 ns and pwd from 0.12 ns to 0.16 ns between the gear run with 50 Ω port drives and the current setting, a shift of the order of the integration error at reltol 1e-3 and far inside both limits.
 
 The setting kept for every deck is trapezoidal with cshunt of 10 aF and KLU (channel.toml), the fastest tried. The port buffers stay, because they are how the chip feeds those ports. In the whole sign-off run of 23 December 2026 under this setting, 8 of 16 powerup runs (3 of them at typical), 2 of 8 triangle_static runs at -40 °C and the 200 Mb/s prbs run at slow_cold stopped this way, while kick_crossing and every pulses run finished and met their rows. Gear stopped fewer runs in the one whole run made under it (4 of 16 powerup runs, with 50 Ω port drives), so a whole run under gear, at about 31% more cost, is the next attempt. The runs that still stop are listed in signoff/pending with the figures of those that finish.
+
+## 13. Time-step stops: where the NaN comes from
+
+Entry 12 left the source of the NaN unknown. Hand reruns of stopped decks from the sign-off run of 23 December 2026, in /tmp, were read with a wrapper around the eval function of each of the kit's OSDI models (a preloaded library built for this reading and not kept in the project), which printed every evaluation whose terminal voltages passed 20 V or whose residuals were not finite, with the matrix node of each terminal, and the last 16 such evaluations before the first non-finite residual.
+
+- **What the reading shows.** In each of the four stopped runs read, the node voltages of the stopping step run away within its first one or two Newton iterations, in one latch that is regenerating: tens of volts, then 1e5 to 1e9 V, where PSP103 returns non-finite residuals. From there every retry starts from NaN (entry 12). The four runs: powerup at slow_cold, receive side ramped, data at 1, under Sparse (stop at 3.86 ns), in the transmit edge catcher rise_caught, a flop clocked by data, with the transmit logic rail near 0.2 V and a step of 1 ns; powerup at typical, receive side ramped, data at 0 (stop at 2.003 µs), in the watchdog's edge catcher caught_n, clocked by the inverted monitor_n, on a step of 0.23 ns; triangle_static at fast_cold, data at 1 (stop at 1.562 µs), in comparator p's latch, the monitor and the edge catcher caught_p that it clocks; and powerup at slow_cold, receive side ramped, data at 1, with a longest step of 0.25 ns (stop at 0.261 µs), in the flop data_sample about 1 ns after a clock_tx edge.
+- **Cause.** While a latch regenerates, its loop transconductance (about 100 µS in a kit flop) is larger than its node capacitance over the time step (2 × 2 fF / 0.25 ns = 16 µS under trapezoidal), so the Newton matrix of that step is indefinite and its first solve can land anywhere. The kit's PSP103 model compiled to OSDI bounds no terminal voltage between iterations (psp103.osdi has no limiting table), and ngspice damps node voltages only at the operating point, so nothing holds the iterate near the circuit's range. Truncation-error control does not shorten the step ahead of such an event: it compares each charge's error with the larger of the charge and chgtol, and chgtol's default of 10 fC is several times the whole charge of a kit cell's internal node (about 2 fF × 1.2 V), so the logic's internal nodes hardly limit the step.
+- **Sparse in place of KLU** (the same 8 stopped decks, whole): powerup at typical stopped at the same instants (2.563 and 3.941 µs) or elsewhere (2.402 µs in place of 2.003), at slow_cold at 1.944 µs (1.984) and at 3.86 ns (1.404 µs); prbs at 200 Mb/s at slow_cold stopped at the same 0.554 µs; powerup at fast_cold, receive side ramped, data at 0, and triangle_static at fast_cold with data at 1 finished (settle 0.47 µs, 0 wrong spans). The first 800 ns of the prbs deck at typical cost 2.96 min/µs against 2.79 under KLU, six runs in parallel. KLU stays.
+- **A shorter longest step** (tmax). The two stops during a supply ramp (triangle_static at slow_cold with data at 1, 12.2 ns; the powerup above, 3.86 ns) ran past their stop points with 0.5, 0.25 and 0.1 ns (cut at 30 and 100 ns). At 0.25 ns, 6 stopped decks were run whole: 4 stopped elsewhere (powerup at typical 2.683 µs, at slow_cold 2.448 and 0.261 µs, at fast_cold 1.682 µs) and 2 finished (prbs 200 Mb/s at slow_cold, 0 errors; triangle_static at fast_cold, 0 spans). The events start inside steps that truncation control has already shortened to about 0.2 ns, so a longest step does not reach them. Cost on the prbs prefix: +3% at 0.5 ns, +13% at 0.25 ns.
+- **A smaller chgtol.** At 0.1 fC, prbs at 200 Mb/s at slow_cold (0 errors, tpd 5.14 ns) and triangle_static at slow_cold with data at 1 (0 spans) ran whole; three powerup decks were cut before their ends. It cost 6.22 min/µs on the prbs prefix (+123%), and 1 fC cost 4.41 (+58%); on a CI run of 72 minutes either would take the run past 110 minutes, against a limit of 120.
+
+- **Netlist order.** Regrouping the transmitter's shifters and drivers, and the receiver's core, monitor and set shifter, into subcircuits of their own (the same devices and wire loads, in another order in the flattened netlist) moved the stops: in a whole sign-off run cut after 19 minutes, prbs and ground_ramp at slow_hot, which had finished, both stopped at 0.384 µs, and 8 of the 11 powerup runs that had ended by then had stopped. The regrouping was taken back.
+
+Fix: none that the project can take at a cost that CI bears. The setting stays trapezoidal with KLU, cshunt and the default chgtol, and the runs that stop stay in signoff/pending. What would end the stops lies in the simulator or the model: ngspice restoring the last accepted solution before it retries a step for OSDI devices (its built-in devices predict from their states and recover), or Newton limiting of terminal voltages in the compiled PSP103.
