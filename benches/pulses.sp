@@ -16,7 +16,7 @@
 .param data_phase = 5
 .include $ROOT/benches/settled_start.inc
 .param clock_tx_stop = 1  clock_tx_restart = 2
-.param train_start = {settled + data_phase*1n}
+.param train_start = {settled+data_phase*1n}
 .param train_gap = 170n
 .param train_end = {train_start + 9*train_gap + 36*20n}
 .csparam train_start = {train_start}
