@@ -165,17 +165,23 @@ static state of the fast_cold powerup deck showed ±12 mV on the driver output
      - serious
      - Clock and reset ports driven by kit buffers on each side's logic rail,
        clocks that swing that rail, cshunt of 10 aF, trapezoidal and KLU for
-       every deck. The stops remain: Sparse and a longest step of 0.25 ns
-       moved them, and a chgtol of 0.1 fC, under which both runs tried whole
-       finished, more than doubles the cost, past what CI bears.
+       every deck, and chgtol of 1 fC, below a kit cell's internal-node
+       charge, so that truncation-error control shortens the step while the
+       logic switches. Sparse and a longest step of 0.25 ns only moved the
+       stops.
      - doc/failures.md entries 12 and 13 (hand reruns listed there, read with
-       a wrapper around the OSDI models' eval); the runs that still stop are
-       listed in signoff/pending with the figures of the rest.
+       a wrapper around the OSDI models' eval); the CI run of commit 434db78,
+       in which every run of every channel bench finished and met its row
+       (run).
    * - 13
      - CI takes longer than the 30 minutes aimed at.
      - moderate
      - The kick row on a front-end deck without logic, the block benches out
-       of CI (``make blocks``), supply ramps of 50 ns in place of 200 ns, so each channel deck starts its pattern 160 ns sooner,
-       trapezoidal and KLU.
-     - doc/cost.md records each whole run's wall time and the cost of each
-       deck; ci_time stays in signoff/pending with its figure.
+       of CI (``make blocks``), supply ramps of 50 ns in place of 200 ns, so
+       each channel deck starts its pattern 160 ns sooner, trapezoidal and
+       KLU. The chgtol of 1 fC that ends the time-step stops costs about 58%
+       more a simulated microsecond.
+     - doc/cost.md records each whole run's wall time (72.5 minutes for
+       commit 434db78) and the cost of each deck, and that the machine's
+       speed varied by up to 2 times between runs; ci_time stays in
+       signoff/pending with its figure.

@@ -35,28 +35,28 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows, from the whole `signoff run signoff/channel.toml` of 23 December 2026 (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). Every figure is from the schematic, with the logic as synthesised kit cells at transistor level. Rows that are not met or not built are listed in signoff/pending.
+The table below gives the figures of the specification's rows and of the project's own rows, from the whole `signoff run signoff/channel.toml` of the CI run of 23 December 2026 at commit 434db78, with a charge tolerance of 1 fC (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). Every figure is from the schematic, with the logic as synthesised kit cells at transistor level. Rows that are not met or not built are listed in signoff/pending.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
 | PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | prbs |
-| Propagation delay | ≤ 8 ns | 3.48 ns | 5.15 ns (slow_hot) | prbs |
-| Pulse-width distortion | ≤ 1 ns | 0.16 ns | 0.33 ns (slow_cold) | prbs |
+| Propagation delay | ≤ 8 ns | 3.46 ns | 5.12 ns (slow_hot) | prbs |
+| Pulse-width distortion | ≤ 1 ns | 0.17 ns | 0.32 ns (slow_cold) | prbs |
 | Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | ground_ramp |
-| Last wrong output after a supply ramp | ≤ 1 µs | 0 µs (transmit side ramped, data 1) | 0.38 µs (fast_cold); 8 of 16 runs stopped on a time step, 3 of them at typical | powerup |
+| Last wrong output after a supply ramp | ≤ 1 µs | 0.36 µs (transmit side ramped, data 0) | 0.49 µs (fast_cold, transmit side ramped, data 0) | powerup |
 | Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 65.2 mV (slow_cold, trip_p_rise) | comparator |
 | Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.47 mA | typical only | supply_current |
 | Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | supply_current |
 | Quiet line's kick, node against replica | ≤ 10 mV | 1.09 mV | 1.23 mV (fast_cold) | kick |
-| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.24 mV (fast_cold) | kick |
+| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.23 mV (fast_cold) | kick |
 | Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | pulses |
-| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans in the 6 runs that finished; 2 stopped on a time step at -40 °C | triangle_static |
+| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | triangle_static |
 | clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | clock_stop |
 | clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | clock_stop |
 | 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | ground_ramp |
-| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 at three corners; slow_cold stopped on a time step | prbs |
+| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | prbs |
 
-The runs that stopped on "timestep too small" stopped where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A smaller charge tolerance lets such runs finish but more than doubles the cost, so their rows stay in signoff/pending (doc/failures.md, entries 12 and 13). The waveform below is from a hand run of the prbs deck at typical with inner nodes saved: the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
+Every run of that sign-off finished. Runs had stopped on "timestep too small" where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A charge tolerance of 1 fC, below the charge of a kit cell's internal node, keeps the steps short while the logic switches, at about 58% more simulation time (doc/failures.md, entries 12 and 13). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved, under the default charge tolerance of 10 fC (schematic): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
 ![PRBS start at typical](doc/plots/prbs_typical.png)
 

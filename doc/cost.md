@@ -37,8 +37,28 @@ The whole run simulated 131 µs in 526 minutes of one thread (user time 522 minu
 |---|---|---|---|
 | 1 | first whole run: gear, 50 Ω port drives, 200 ns supply ramps, block benches in CI | 62 minutes | CI run on a clean clone |
 | 2 | kick on a front-end deck without logic; the four block benches out of CI (`make blocks`); 50 ns supply ramps, so each channel deck starts its pattern 160 ns sooner; trapezoidal and KLU; powerup listed first among the benches, which did not change the order of the runs, as signoff starts them in the order of the rows that read them | 70.5 minutes (`signoff run` alone, working tree); 71.9 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN) | working tree, then a clean clone with an empty HOME, 23 December 2026, one after the other on an otherwise idle machine |
+| 3 | chgtol of 1 fC for every deck, against the time-step stops (doc/failures.md, entry 13), which costs more a simulated µs; every run now finishes, so about 138 µs are simulated against 131 | 72.5 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN) | clean clone with an empty HOME, 23 December 2026, commit 434db78, machine otherwise idle |
 
 Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. The same runs stopped in both, as the decks are deterministic. ci_time stays in signoff/pending with its figure.
+
+The same machine gave different speeds on different runs. A CI run of commit 251734a (the setting of attempt 2; signoff refused the pulses bench for a deck expression, so its 8 runs did not run) took 35.7 minutes on 23 December 2026, its powerup runs costing 1.9 to 2.4 min/µs, against 3.4 to 4.4 in the run of section 1.2 under that same setting. The cause of that difference was not found. Attempt 3's powerup runs cost 3.1 to 3.9 min/µs, about 1.75 times those of the 35.7-minute run; were the machine as slow as in section 1.2, attempt 3 could take up to about 1.75 times its 72.5 minutes, past the 120-minute limit. ci_time stays in signoff/pending.
+
+### 2.1 Attempt 3, each channel deck
+
+From the CI run of attempt 3, 8 runs in parallel, each run's time from its deck file to its log (which includes about 12 s of loading the kit).
+
+| Deck | Runs | Simulated per run | min/µs (mean) |
+|---|---|---|---|
+| powerup | 16 | 4 µs | 3.5 (3.1 to 3.9 from the deck's own CPU reading) |
+| pulses | 8 | 2.74 µs | 3.7 |
+| prbs (100 and 200 Mb/s) | 8 | 1.74 µs and 1.10 µs | 5.6 |
+| ground_ramp (20 and 50 V/µs) | 8 | 1.74 µs | 5.1 |
+| triangle_static | 8 | 1.74 µs | 4.0 |
+| supply_current | 4 | 1.27 µs | 5.8 |
+| clock_stop | 4 | 2.44 µs | 3.1 |
+| kick (no logic) | 8 | 0.68 µs | 0.13 |
+
+The channel decks took 565 minutes of one thread for about 138 µs, 4.1 min/µs on average, and the 60 comparator samples 13 minutes.
 
 ## 3. Settings tried against the time-step stops
 
@@ -46,12 +66,12 @@ The first 800 ns of the prbs deck at typical (supply ramps, resets, the first re
 
 | Setting | min/µs | Against trapezoidal with KLU |
 |---|---|---|
-| trapezoidal, KLU, cshunt 10 aF (the setting kept) | 2.79 | — |
+| trapezoidal, KLU, cshunt 10 aF (attempt 2) | 2.79 | — |
 | the same with Sparse in place of KLU | 2.96 | +6% |
 | longest step 0.5 ns | 2.88 | +3% |
 | longest step 0.25 ns | 3.16 | +13% |
 | Sparse, longest step 0.5 ns | 3.10 | +11% |
-| chgtol 1 fC | 4.41 | +58% |
+| chgtol 1 fC (the setting now kept) | 4.41 | +58% |
 | chgtol 0.1 fC | 6.22 | +123% |
 
-A smaller chgtol brings the charges of the logic's internal nodes under truncation-error control, and at 0.1 fC both runs tried whole finished (doc/failures.md, entry 13); scaled from a CI run of 72 minutes, 1 fC and 0.1 fC would take it to about 114 and 160 minutes, against a limit of 120.
+A smaller chgtol brings the charges of the logic's internal nodes under truncation-error control, and at 0.1 fC both runs tried whole finished (doc/failures.md, entry 13); 1 fC let all nine stopped decks tried finish, and is the setting of attempt 3.

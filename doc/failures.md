@@ -32,7 +32,7 @@ The first logic took 447 CPU s per simulated µs alone at transistor level, part
 
 ## 8. Deck expression not seen by signoff
 
-`signoff sim` refused the pulses bench because it found no use of `{data_phase}` in `{600n + data_phase*1n}`. Its reader takes the text after `=` up to the first space. The expression is now written without spaces.
+`signoff sim` refused the pulses bench because it found no use of `{data_phase}` in `{600n + data_phase*1n}`. Its reader takes the text after `=` up to the first space. The expression is now written without spaces. It happened again when the start was rewritten as `{settled + data_phase*1n}`: a CI run refused the bench, and the expression is again written without spaces.
 
 ## 9. Time step collapse on the receive reset
 
@@ -68,8 +68,10 @@ Entry 12 left the source of the NaN unknown. Hand reruns of stopped decks from t
 - **Cause.** While a latch regenerates, its loop transconductance (about 100 µS in a kit flop) is larger than its node capacitance over the time step (2 × 2 fF / 0.25 ns = 16 µS under trapezoidal), so the Newton matrix of that step is indefinite and its first solve can land anywhere. The kit's PSP103 model compiled to OSDI bounds no terminal voltage between iterations (psp103.osdi has no limiting table), and ngspice damps node voltages only at the operating point, so nothing holds the iterate near the circuit's range. Truncation-error control does not shorten the step ahead of such an event: it compares each charge's error with the larger of the charge and chgtol, and chgtol's default of 10 fC is several times the whole charge of a kit cell's internal node (about 2 fF × 1.2 V), so the logic's internal nodes hardly limit the step.
 - **Sparse in place of KLU** (the same 8 stopped decks, whole): powerup at typical stopped at the same instants (2.563 and 3.941 µs) or elsewhere (2.402 µs in place of 2.003), at slow_cold at 1.944 µs (1.984) and at 3.86 ns (1.404 µs); prbs at 200 Mb/s at slow_cold stopped at the same 0.554 µs; powerup at fast_cold, receive side ramped, data at 0, and triangle_static at fast_cold with data at 1 finished (settle 0.47 µs, 0 wrong spans). The first 800 ns of the prbs deck at typical cost 2.96 min/µs against 2.79 under KLU, six runs in parallel. KLU stays.
 - **A shorter longest step** (tmax). The two stops during a supply ramp (triangle_static at slow_cold with data at 1, 12.2 ns; the powerup above, 3.86 ns) ran past their stop points with 0.5, 0.25 and 0.1 ns (cut at 30 and 100 ns). At 0.25 ns, 6 stopped decks were run whole: 4 stopped elsewhere (powerup at typical 2.683 µs, at slow_cold 2.448 and 0.261 µs, at fast_cold 1.682 µs) and 2 finished (prbs 200 Mb/s at slow_cold, 0 errors; triangle_static at fast_cold, 0 spans). The events start inside steps that truncation control has already shortened to about 0.2 ns, so a longest step does not reach them. Cost on the prbs prefix: +3% at 0.5 ns, +13% at 0.25 ns.
-- **A smaller chgtol.** At 0.1 fC, prbs at 200 Mb/s at slow_cold (0 errors, tpd 5.14 ns) and triangle_static at slow_cold with data at 1 (0 spans) ran whole; three powerup decks were cut before their ends. It cost 6.22 min/µs on the prbs prefix (+123%), and 1 fC cost 4.41 (+58%); on a CI run of 72 minutes either would take the run past 110 minutes, against a limit of 120.
+- **A smaller chgtol.** At 0.1 fC, prbs at 200 Mb/s at slow_cold (0 errors, tpd 5.14 ns) and triangle_static at slow_cold with data at 1 (0 spans) ran whole; three powerup decks were cut before their ends. It cost 6.22 min/µs on the prbs prefix (+123%), and 1 fC cost 4.41 (+58%).
 
 - **Netlist order.** Regrouping the transmitter's shifters and drivers, and the receiver's core, monitor and set shifter, into subcircuits of their own (the same devices and wire loads, in another order in the flattened netlist) moved the stops: in a whole sign-off run cut after 19 minutes, prbs and ground_ramp at slow_hot, which had finished, both stopped at 0.384 µs, and 8 of the 11 powerup runs that had ended by then had stopped. The regrouping was taken back.
 
-Fix: none that the project can take at a cost that CI bears. The setting stays trapezoidal with KLU, cshunt and the default chgtol, and the runs that stop stay in signoff/pending. What would end the stops lies in the simulator or the model: ngspice restoring the last accepted solution before it retries a step for OSDI devices (its built-in devices predict from their states and recover), or Newton limiting of terminal voltages in the compiled PSP103.
+- **chgtol of 1 fC.** The nine stopped decks above (powerup at typical with the transmit side ramped and data 0, and with the receive side ramped and data 0 and 1; at slow_cold transmit side ramped data 0 and receive side ramped data 1; at fast_cold receive side ramped data 0; triangle_static at slow_cold and fast_cold with data at 1; prbs at 200 Mb/s at slow_cold), run whole under trapezoidal and KLU with chgtol 1e-15 and nine runs on the 8 cores, all finished: the six powerup runs settled within 0.47 µs (fast_cold), both triangle runs gave 0 wrong spans, and the 200 Mb/s prbs gave 0 errors with tpd 5.14 ns and pwd 0.72 ns. Each powerup run cost 3.4 to 3.6 min/µs.
+
+Fix: chgtol of 1 fC for every deck (channel.toml), below the charge of a kit cell's internal node, so that truncation-error control takes short steps on the logic's internal nodes while they switch. It costs about 58% more a simulated microsecond (doc/cost.md, section 3). In the CI run of commit 434db78 every run of every channel bench finished and met its row; tpd moved from 3.48 to 3.46 ns and pwd from 0.16 to 0.17 ns at typical, and kick stayed at 1.09 mV. The simulator's own gaps remain: ngspice does not restore the last accepted solution before it retries a step for OSDI devices, and the compiled PSP103 does not limit its terminal voltages, so a run that still meets such a step would stop the same way.
