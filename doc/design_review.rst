@@ -144,6 +144,15 @@ logic threshold, so it moves no figure. The same reading at 1 ns steps in a
 static state of the fast_cold powerup deck showed ±12 mV on the driver output
 (doc/failures.md, entry 12).
 
+The same look was taken again under the chgtol of 1 fC on the kick deck at
+typical (schematic, ``signoff sim signoff/channel.toml kick --corner
+typical``), against the same deck under the default chgtol: the largest
+step-to-step alternation after 280 ns, two successive changes of opposite
+sign, fell from 6.4 to 3.3 mV on the driver outputs tx_p and tx_n and from
+22 to 8.4 mV on node_p within 2 ns of a refresh edge, and stayed at 1.3 mV on
+replica_p; kick went from 1.090 to 1.089 mV. The whole-channel prbs deck was
+not read this way under the new setting.
+
 3. Findings of the corner review
 ================================
 

@@ -74,4 +74,4 @@ Entry 12 left the source of the NaN unknown. Hand reruns of stopped decks from t
 
 - **chgtol of 1 fC.** The nine stopped decks above (powerup at typical with the transmit side ramped and data 0, and with the receive side ramped and data 0 and 1; at slow_cold transmit side ramped data 0 and receive side ramped data 1; at fast_cold receive side ramped data 0; triangle_static at slow_cold and fast_cold with data at 1; prbs at 200 Mb/s at slow_cold), run whole under trapezoidal and KLU with chgtol 1e-15 and nine runs on the 8 cores, all finished: the six powerup runs settled within 0.47 µs (fast_cold), both triangle runs gave 0 wrong spans, and the 200 Mb/s prbs gave 0 errors with tpd 5.14 ns and pwd 0.72 ns. Each powerup run cost 3.4 to 3.6 min/µs.
 
-Fix: chgtol of 1 fC for every deck (channel.toml), below the charge of a kit cell's internal node, so that truncation-error control takes short steps on the logic's internal nodes while they switch. It costs about 58% more a simulated microsecond (doc/cost.md, section 3). In the CI run of commit 434db78 every run of every channel bench finished and met its row; tpd moved from 3.48 to 3.46 ns and pwd from 0.16 to 0.17 ns at typical, and kick stayed at 1.09 mV. The simulator's own gaps remain: ngspice does not restore the last accepted solution before it retries a step for OSDI devices, and the compiled PSP103 does not limit its terminal voltages, so a run that still meets such a step would stop the same way.
+Fix: chgtol of 1 fC for every deck (channel.toml), below the charge of a kit cell's internal node, so that truncation-error control takes short steps on the logic's internal nodes while they switch. It costs about 58% more a simulated microsecond (doc/cost.md, section 3). In the CI run of commit 434db78 every run of every channel bench finished and met its row; tpd moved from 3.48 to 3.46 ns and pwd from 0.16 to 0.17 ns at typical, and kick stayed at 1.09 mV. On the kick deck at typical the trapezoidal step-to-step alternation after refresh edges halved (doc/design_review.rst, section 2). The simulator's own gaps remain: ngspice does not restore the last accepted solution before it retries a step for OSDI devices, and the compiled PSP103 does not limit its terminal voltages, so a run that still meets such a step would stop the same way.
