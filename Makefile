@@ -16,13 +16,13 @@ KIT_CELLS = $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
 .PHONY: all test clean scripts-test
 
-all: logic
+all: logic layout
 
 test: unit-test scripts-test logic-test logic-reset
 	@echo "all test groups passed"
 
 clean:
-	rm -rf build/logic build/stimulus
+	rm -rf build/logic build/stimulus build/layout
 
 # -----------------------------------------------------------------------------
 # Channel at typical
@@ -46,6 +46,52 @@ blocks: logic
 	    grep "^$$bench " $$log; \
 	done
 
+# each block's shortest bench where process, passives and supply cross, and
+# the prbs deck with the two sides' supplies crossed, outside CI
+# (benches/crossings.toml); the logs stay in build/crossings
+CROSS_BENCHES             = transmitter_block receiver_front comparator celement_block logic_gates
+CROSS_CORNERS             = slow_cold,fast_hot_low,mos_slow_passives_fast,mos_fast_passives_slow
+CROSS_CORNERS_logic_gates = slow_cold,fast_hot_low
+CROSS_JOBS               ?= 8
+
+# the logic has no passives, so it crosses only process and supply
+cross_corners = $(or $(CROSS_CORNERS_$(1)),$(CROSS_CORNERS))
+
+crossings: $(addprefix crossing-,$(CROSS_BENCHES)) crossing-prbs
+
+crossing-%: logic
+	@mkdir -p build/crossings
+	@signoff sim benches/crossings.toml $* -j $(CROSS_JOBS) --samples 0 --corner $(call cross_corners,$*) \
+	    --out build/crossings/$* > build/crossings/$*.log 2>&1 || { cat build/crossings/$*.log; exit 1; }
+	@grep "^$* " build/crossings/$*.log
+
+crossing-prbs: logic
+	@mkdir -p build/crossings
+	@for levels in "3.6 2.7" "2.7 3.6"; do \
+	    set -- $$levels; run=prbs_tx_$$1_rx_$$2; \
+	    signoff sim benches/crossings.toml prbs -j $(CROSS_JOBS) --corner slow_cold,fast_cold --at bitrate=1e8 \
+	        --at vdd_tx_level=$$1 --at vdd_rx_level=$$2 --out build/crossings/$$run \
+	        > build/crossings/$$run.log 2>&1 || { cat build/crossings/$$run.log; exit 1; }; \
+	    grep "^prbs " build/crossings/$$run.log; \
+	done
+
+# -----------------------------------------------------------------------------
+# Layout
+# -----------------------------------------------------------------------------
+
+# LAYOUT_PYTHON must import klayout.db and the kit's PCell library
+LAYOUT_PYTHON ?= python3
+
+layout: build/layout/receiver_core.gds
+
+build/layout/receiver_core.gds: layout/receiver_core.py
+	@mkdir -p build/layout
+	$(LAYOUT_PYTHON) layout/receiver_core.py $@
+
+# doc/plots/receiver_core_layout.png is committed; remade by hand after a change
+layout-plot: layout
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/receiver_core.gds doc/plots/receiver_core_layout.png 800
+
 # -----------------------------------------------------------------------------
 # Measurements and generated stimulus
 # -----------------------------------------------------------------------------
@@ -65,7 +111,7 @@ stimulus-check:
 stimulus:
 	$(PYTHON) scripts/make_stimulus.py benches/stimulus.inc
 
-.PHONY: all test clean prbs blocks unit-test scripts-test stimulus-check stimulus
+.PHONY: all test clean prbs blocks crossings layout layout-plot unit-test scripts-test stimulus-check stimulus
 
 # -----------------------------------------------------------------------------
 # Logic

@@ -3,9 +3,7 @@ comparator trip points, receiver with quasi-static node ramps
 * comparator.sp  Trip points of both comparators against their replicas
 * =============================================================================
 
-.include $ROOT/circuits/rx_bias.spice
-.include $ROOT/circuits/comparator.spice
-.include $ROOT/circuits/celement.spice
+.include $ROOT/circuits/receiver_core.spice
 .include $ROOT/circuits/rx_monitor.spice
 
 .param span = 0.2
@@ -25,25 +23,18 @@ Vrampn   rampn     0  pwl(0 {vdd/2+span} 300n {vdd/2+span} 1100n {vdd/2-span} 19
 Rrampp   rampp     node_p  50
 Rrampn   rampn     node_n  50
 
-* receiver
-Xbias    node_p node_n replica_p replica_n tap vbias vdd 0 rx_bias
-Xcompp   node_p replica_p out_p out_b_p vbias vdd 0 comparator
-Xcompn   node_n replica_n out_n out_b_n vbias vdd 0 comparator
+* receiver core
+* The core's own comparators are driven through its node ports. The transmit
+* plates sit at ground, and set is low. Comparator p's output is read at its
+* complement, the core's monitor port, because only ports reach a probe of the
+* drawn core.
+Xcore    0 0 node_p node_n replica_p replica_n out_b_p out_n 0 data_out vdd 0 receiver_core
 
 * loads, as in the receiver
-Xcel     out_p out_b_n 0 data_out vdd 0 celement
 Cout     data_out 0 2p
 Xmon     out_b_p out_n mon_p mon_n vdd_logic 0 rx_monitor
-XCW1     out_p     0  cparasitic c=5f
-XCW2     out_b_n   0  cparasitic c=5f
-XCW3     out_b_p   0  cparasitic c=5f
-XCW4     out_n     0  cparasitic c=5f
-XCW5     mon_p     0  cparasitic c=2f
-XCW6     mon_n     0  cparasitic c=2f
-XCW7     node_p    0  cparasitic c=10f
-XCW8     node_n    0  cparasitic c=10f
-XCW9     replica_p 0  cparasitic c=10f
-XCW10    replica_n 0  cparasitic c=10f
+XCW1     mon_p     0  cparasitic c=2f
+XCW2     mon_n     0  cparasitic c=2f
 
 * The step is held under the latch's regeneration time constant. A longer step
 * can meet it as a trip point is left, and the solver then stalls.
@@ -51,21 +42,21 @@ XCW10    replica_n 0  cparasitic c=10f
 
 .control
 set num_threads=1
-save v(node_p) v(replica_p) v(node_n) v(replica_n) v(out_p) v(out_n) v(vdd)
+save v(node_p) v(replica_p) v(node_n) v(replica_n) v(out_b_p) v(out_n) v(vdd)
 run
 
 let half = v(vdd)[length(v(vdd))-1]/2
 let dp = v(node_p) - v(replica_p)
 let dn = v(node_n) - v(replica_n)
 
-* comparator p: idles low, rises on the up ramp, falls on the down ramp
+* comparator p: its complement idles high, falls on the up ramp, rises on the down ramp
 let idle = -1
 let t_rise = -1
 let t_fall = -1
-meas tran idle find v(out_p) at=250n
-meas tran t_rise when v(out_p)=$&half rise=1 from=250n
-meas tran t_fall when v(out_p)=$&half fall=1 from=250n
-if idle >= 0 and idle < half and t_rise > 0 and t_fall > t_rise
+meas tran idle find v(out_b_p) at=250n
+meas tran t_rise when v(out_b_p)=$&half fall=1 from=250n
+meas tran t_fall when v(out_b_p)=$&half rise=1 from=250n
+if idle > half and t_rise > 0 and t_fall > t_rise
   let at_rise = 1
   let at_fall = -1
   meas tran at_rise find dp at=$&t_rise

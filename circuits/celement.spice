@@ -37,10 +37,4 @@ XMP8  cb   c    vdd  vdd  sg13_hv_pmos w=20u  l=0.45u ng=4  as=5.3p  ad=3.8p  ps
 XMN9  out  cb   vss  vss  sg13_hv_nmos w=32u  l=0.45u ng=8  as=7.28p ad=6.08p ps=43.64u pd=35.04u  ; 2 pF edge under 1 ns at slow
 XMP9  out  cb   vdd  vdd  sg13_hv_pmos w=80u  l=0.45u ng=16 as=16.7p ad=15.2p ps=96.68u pd=86.08u  ; rise matched to fall
 
-* wire loads
-XCW1  x    vss  cparasitic c=2f
-XCW2  c    vss  cparasitic c=3f
-XCW3  cb   vss  cparasitic c=5f
-XCW4  out  vss  cparasitic c=10f
-
 .ends celement

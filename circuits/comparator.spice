@@ -39,10 +39,4 @@ XMP7  out   b     vdd   vdd  sg13_hv_pmos w=4u  l=0.45u ng=1  as=1.36p ad=1.36p 
 XMN6  out_b a     vss   vss  sg13_hv_nmos w=2u  l=0.45u ng=1  as=0.68p ad=0.68p ps=4.68u  pd=4.68u
 XMP8  out_b a     vdd   vdd  sg13_hv_pmos w=4u  l=0.45u ng=1  as=1.36p ad=1.36p ps=8.68u  pd=8.68u
 
-* wire loads
-XCW1  dm    vss   cparasitic c=2f
-XCW2  dp    vss   cparasitic c=2f
-XCW3  a     vss   cparasitic c=1f
-XCW4  b     vss   cparasitic c=1f
-
 .ends comparator

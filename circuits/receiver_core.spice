@@ -26,15 +26,4 @@ Xcomp_n    node_n replica_n monitor_in_n compare_nb vbias vdd vss    comparator
 * output goes to the monitor, so every comparator output carries one gate load.
 Xcelement  compare_p compare_nb set data_out vdd vss                 celement
 
-* wire loads
-XCW1       compare_p    vss cparasitic c=5f
-XCW2       compare_nb   vss cparasitic c=5f
-XCW3       monitor_in_p vss cparasitic c=5f
-XCW4       monitor_in_n vss cparasitic c=5f
-XCW5       node_p       vss cparasitic c=10f
-XCW6       node_n       vss cparasitic c=10f
-XCW7       replica_p    vss cparasitic c=10f
-XCW8       replica_n    vss cparasitic c=10f
-XCW9       data_out     vss cparasitic c=5f
-
 .ends receiver_core

@@ -34,11 +34,4 @@ XCBN  replica_n  vss        cap_cmim      w=7.02u l=7.02u
 XRB   vdd        vbias      vss  rhigh    w=1u    l=39.5u b=0        ; 59 kohm, 40 uA at 3.3 V
 XMB   vbias      vbias      vss  vss      sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; 2 um unit finger for the tail mirrors
 
-* wire loads
-XCW1  node_p     vss        cparasitic    c=3f
-XCW2  node_n     vss        cparasitic    c=3f
-XCW3  replica_p  vss        cparasitic    c=3f
-XCW4  replica_n  vss        cparasitic    c=3f
-XCW5  vbias      vss        cparasitic    c=5f
-
 .ends rx_bias

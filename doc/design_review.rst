@@ -194,3 +194,101 @@ not read this way under the new setting.
        commit 434db78) and the cost of each deck, and that the machine's
        speed varied by up to 2 times between runs; ci_time stays in
        signoff/pending with its figure.
+
+4. Findings of the layout review
+================================
+
+The receiver core was drawn (layout/receiver_core.py) and the channel is now
+simulated with Magic's capacitance extraction of it. Each finding below comes
+from reading the extracted netlist (build/extracted/receiver_core.spice, from
+``signoff extract signoff/receiver.toml receiver_core``) or from a run on it,
+named in the last column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by (run)
+   * - 14
+     - The drawn wiring loads the fast nodes far more than the wire loads
+       that the schematic carried: 12.4 and 13.2 fF on the preamp drains dm
+       and dp against 2 fF, 15.6 and 15.1 fF on the C-element's inputs
+       against 5 fF, and 24.5 fF on the buffer's inner node cb against 5 fF
+       (sums of every extracted capacitor on the net). The receiver core's
+       own delay rises from 2.20 to 2.93 ns at typical and from 2.95 to
+       4.04 ns at slow_cold.
+     - moderate
+     - None needed: tpd keeps its margin on the extraction (figures in the
+       last column). The dm and dp wiring is the first place to look if
+       delay margin is needed later.
+     - receiver_pattern, ``signoff sim signoff/receiver.toml`` at typical
+       and slow_cold, schematic and extracted (run); prbs in the CI run of commit bb3d2a2:
+       tpd 4.09 ns at typical and 5.89 ns at slow_hot, pwd 0.31 ns at
+       slow_cold, fast_cold stopped (run, extracted).
+   * - 15
+     - Node and replica capacitance after extraction. Each capacitor of node
+       and replica is drawn with its top plate (TopMetal1) on the node or
+       replica, so that Metal5's larger capacitance to the substrate lands on
+       vss or the barrier's middle node. The extracted wiring is 19.3 fF on
+       each node against 17.1 fF on each replica, 2.2 fF more, from the node
+       top plate's fringe to the middle node and the transmit plate and from
+       its comparator input wiring. The barrier's series pair with its
+       middle node's 6.6 fF comes to about 76.4 fF against the stand-in's
+       75 fF, so the node carries about 3.6 fF more in all, 1.4% of its
+       capacitance.
+     - minor
+     - Both lines are mirror images, so both carry the same difference, and
+       the kick stays far inside its 10 mV.
+     - kick and kick_crossing in the CI run of commit bb3d2a2: 0.92 and
+       0.97 mV at typical, 1.03 and 1.07 mV at worst (run, extracted).
+   * - 16
+     - The trip rows must be judged on the drawn comparators, but the
+       comparator bench drove schematic comparators of its own.
+     - moderate
+     - The comparator bench instantiates the receiver core and drives its
+       node ports, and reads comparator p at its monitor port, since only
+       ports reach a probe of the drawn core.
+     - comparator, 30 mismatch samples at slow_hot and slow_cold, in the
+       CI run of commit bb3d2a2: least trip distance less 3σ 68.7 mV
+       (slow_cold, trip_n_rise) (run, extracted).
+   * - 17
+     - A drawn replica could be wired to its node, or a latch tail sized for
+       the preamp's current in schematic and drawing alike, and no channel
+       row would name it quickly.
+     - moderate
+     - signoff/receiver.toml runs a 32-bit PRBS through the core alone, with
+       two planted faults: each replica tied to its node by a via
+       (tests/faults/replica_tied_to_node.patch, caught by LVS) and the two
+       comparator tails exchanged (tests/faults/latch_tail_for_preamp.patch,
+       21 errors at every corner).
+     - ``signoff run signoff/receiver.toml``, SIGNOFF PASS, both faults
+       caught (run, extracted).
+   * - 18
+     - Process, passives and supply were only moved together.
+     - moderate
+     - ``make crossings`` runs each block's shortest bench at crossed
+       corners and the prbs deck with the two sides' supplies crossed.
+     - doc/crossings.md: every block worked and every crossed prbs run had
+       zero errors (run, schematic before the layout; not rerun on the
+       extraction).
+   * - 19
+     - With the extracted core, 17 channel runs stop again with "timestep
+       too small" on a reset port buffer's internal node: every fast_cold
+       channel deck at 0.282 µs, 7 of 16 powerup runs and one pulses run.
+     - serious
+     - Not fixed yet. The rows that these runs read stay in signoff/pending
+       with the figures of the runs that finished, all of which meet their
+       rows.
+     - doc/failures.md entry 16; the CI run of commit bb3d2a2 (run,
+       extracted).
+   * - 20
+     - The whole CI run takes 93.5 minutes with the extracted core, near
+       its 120-minute limit.
+     - serious
+     - Not fixed yet. The cost of the channel decks must come down before
+       anything is added to CI.
+     - doc/cost.md, attempt 4; ci_time in signoff/pending.

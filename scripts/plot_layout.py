@@ -1,0 +1,36 @@
+# =============================================================================
+# plot_layout.py  PNG of a drawn cell with the kit's layer colours
+# =============================================================================
+
+import os
+import sys
+
+import klayout.db as db
+import klayout.lay as lay
+
+LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
+
+
+def main(arguments):
+    if len(arguments) != 3:
+        print("usage: plot_layout.py LAYOUT.gds OUT.png WIDTH_PIXELS", file=sys.stderr)
+        return 2
+    gds, png, width = arguments[0], arguments[1], int(arguments[2])
+    if not os.path.isfile(gds):
+        print(f"no layout {gds}", file=sys.stderr)
+        return 1
+
+    view = lay.LayoutView()
+    view.load_layout(gds, True)
+    if os.path.isfile(LYP):
+        view.load_layer_props(LYP)
+    view.max_hier()
+    view.zoom_fit()
+    box = view.box()
+    height = max(1, int(width * box.height() / box.width()))
+    view.save_image(png, width, height)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -14,7 +14,7 @@ sumcoupler is a capacitive isolation channel for IHP SG13G2. It carries a 100 Mb
                                         comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
 ```
 
-Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice, receiver_core.spice (barrier, rx_bias, both comparators and the C-element with its buffer, the part of the receiver that is to be drawn), receiver.spice (the core with rx_monitor, rx_watchdog and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys and simulated in every channel bench as the kit's standard cells at transistor level.
+Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice, receiver_core.spice (barrier, rx_bias, both comparators and the C-element with its buffer, the part of the receiver that is drawn), receiver.spice (the core with rx_monitor, rx_watchdog and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys and simulated in every channel bench as the kit's standard cells at transistor level.
 
 ## 2. Interface
 
@@ -35,34 +35,46 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows, from the whole `signoff run signoff/channel.toml` of the CI run of 23 December 2026 at commit 434db78, with a charge tolerance of 1 fC (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). Every figure is from the schematic, with the logic as synthesised kit cells at transistor level. Rows that are not met or not built are listed in signoff/pending.
+The table below gives the figures of the specification's rows and of the project's own rows from two whole `signoff run signoff/channel.toml` runs, each in CI on a clean clone on 23 December 2026 (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The schematic columns come from commit 434db78, where the receiver core was still a schematic with estimated wire loads. The extracted columns come from commit bb3d2a2 (the CI run of commit c20c3ed, with the same netlists, gave the same figures and the same stopped runs), where every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic as synthesised kit cells at transistor level. In the extracted run, 17 runs stopped with "timestep too small" (doc/failures.md, entry 16): every fast_cold channel deck, 7 of the 16 powerup runs and one pulses run at typical. Their worst figures are over the runs that finished, and those rows are listed in signoff/pending.
 
-| Row | Limit | Typical | Worst of four corners | Bench |
-|---|---|---|---|---|
-| PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | prbs |
-| Propagation delay | ≤ 8 ns | 3.46 ns | 5.12 ns (slow_hot) | prbs |
-| Pulse-width distortion | ≤ 1 ns | 0.17 ns | 0.32 ns (slow_cold) | prbs |
-| Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | ground_ramp |
-| Last wrong output after a supply ramp | ≤ 1 µs | 0.36 µs (transmit side ramped, data 0) | 0.49 µs (fast_cold, transmit side ramped, data 0) | powerup |
-| Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 65.2 mV (slow_cold, trip_p_rise) | comparator |
-| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.47 mA | typical only | supply_current |
-| Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | supply_current |
-| Quiet line's kick, node against replica | ≤ 10 mV | 1.09 mV | 1.23 mV (fast_cold) | kick |
-| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.23 mV (fast_cold) | kick |
-| Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | pulses |
-| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | triangle_static |
-| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | clock_stop |
-| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | clock_stop |
-| 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | ground_ramp |
-| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | prbs |
+| Row | Limit | Schematic, typical | Schematic, worst of four corners | Extracted, typical | Extracted, worst of the runs that finished | Bench |
+|---|---|---|---|---|---|---|
+| PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | prbs |
+| Propagation delay | ≤ 8 ns | 3.46 ns | 5.12 ns (slow_hot) | 4.09 ns | 5.89 ns (slow_hot) | prbs |
+| Pulse-width distortion | ≤ 1 ns | 0.17 ns | 0.32 ns (slow_cold) | 0.17 ns | 0.31 ns (slow_cold) | prbs |
+| Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | ground_ramp |
+| Last wrong output after a supply ramp | ≤ 1 µs | 0.36 µs | 0.49 µs (fast_cold) | 0.36 µs (transmit side ramped, data 0; both runs with data 1 stopped) | 0.36 µs (9 of 16 runs finished) | powerup |
+| Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 65.2 mV (slow_cold, trip_p_rise) | not judged | 68.7 mV (slow_cold, trip_n_rise) | comparator |
+| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.47 mA | typical only | 1.49 mA | typical only | supply_current |
+| Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | supply_current |
+| Quiet line's kick, node against replica | ≤ 10 mV | 1.09 mV | 1.23 mV (fast_cold) | 0.92 mV | 1.03 mV (fast_cold) | kick |
+| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.23 mV (fast_cold) | 0.97 mV | 1.07 mV (slow_hot) | kick |
+| Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | 0 (data_phase 3; 7 stopped) | 0 (5 of 8 runs finished) | pulses |
+| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | 0 spans | 0 spans (7 of 8 runs finished) | triangle_static |
+| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | 0.62 µs | 0.62 µs (typical; fast_cold stopped) | clock_stop |
+| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | 0.10 µs | 0.10 µs (typical; fast_cold stopped) | clock_stop |
+| 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | ground_ramp |
+| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | prbs |
 
-Every run of that sign-off finished. Runs had stopped on "timestep too small" where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A charge tolerance of 1 fC, below the charge of a kit cell's internal node, keeps the steps short while the logic switches, at about 58% more simulation time (doc/failures.md, entries 12 and 13). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved, under the default charge tolerance of 10 fC (schematic): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
+The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS).
+
+In the schematic run every run finished. Runs had stopped on "timestep too small" where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A charge tolerance of 1 fC, below the charge of a kit cell's internal node, kept the steps short while the logic switched, at about 58% more simulation time, and every schematic run finished (doc/failures.md, entries 12 and 13). With the extracted receiver core the same setting no longer holds every run (entry 16). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved, under the default charge tolerance of 10 fC (schematic): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
 ![PRBS start at typical](doc/plots/prbs_typical.png)
 
-## 4. Set-up
+## 4. Layout
 
-The project needs ngspice 45, Yosys, Icarus Verilog, Python 3, GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. signoff judges every row over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The receiver core (barrier, rx_bias, both comparators and the C-element with its buffer) is drawn by layout/receiver_core.py from the kit's PCells, with every wire drawn as an explicit path. It measures 112.5 µm by 129.7 µm. The passive array runs across the top, with the 2 pF tap capacitor at the centre and the barrier and node capacitors of each line beside it. Comparator p and comparator n sit below it, mirrored about the centre line, with the C-element between them. Line n is the mirror image of line p throughout.
+
+Matching is drawn where the kick and the trip points depend on it. Each comparator's input pair is a common-centroid row (A B B A, with dummies at the ends), its latch pair is the same row directly below, and its load resistors are halves placed A B B A over their drains. Each comparator has a ptap guard ring, and its PMOS sit in an ntap ring. The node and replica resistors of each line lie side by side between dummies. The node and replica capacitors of each line form one column pair, every capacitor with its top plate (TopMetal1) on the node or replica and its bottom plate (Metal5) on vss or the barrier's middle node, and a grounded TopMetal1 shield stands beside each pair.
+
+Every port is labelled on metal in the top cell: tx_p and tx_n on TopMetal1 at the top edge, node_p, node_n, replica_p, replica_n and vdd on Metal3 in the channel above the comparators, and monitor_in_p, monitor_in_n, set and data_out on Metal4 at the bottom edge. signoff/receiver.toml holds the drawn core to the kit's DRC deck, to LVS against circuits/receiver_core.spice and to a 32-bit PRBS fed to its transmit plates through the driver's edge resistor. signoff/channel.toml simulates every channel deck with Magic's capacitance extraction of it.
+
+![Receiver core layout](doc/plots/receiver_core_layout.png)
+
+## 5. Set-up
+
+The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with KLayout's Python module, Magic and Netgen (which signoff runs for extraction and LVS), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. signoff judges every row over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the 127-bit PRBS through the whole channel at typical and print errors, tpd and pwd:
 
@@ -72,9 +84,18 @@ Run the tests (measurement known-answer tests, the generated stimulus check, and
 
     make test
 
+Build the receiver core's layout (build/layout/receiver_core.gds, from layout/receiver_core.py with the kit's PCells; KLayout's Python module is needed) and run its sign-off (DRC, LVS, extraction, its own pattern row and two planted faults):
+
+    make layout
+    signoff run signoff/receiver.toml
+
+Run each block's shortest bench where process, passives and supply cross, and the prbs deck with the two sides' supplies crossed (outside CI, results in doc/crossings.md):
+
+    make crossings
+
 `bash .ci/run` builds everything, runs the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
-## 5. Contents
+## 6. Contents
 
 The repository is laid out as follows.
 
@@ -82,8 +103,9 @@ The repository is laid out as follows.
 |---|---|
 | circuits/ | one subcircuit a file, and the transmitter, receiver core, receiver and channel netlists |
 | logic/ | tx_refresh.sv, rx_watchdog.sv, the synthesis script and the Icarus tests |
-| benches/ | ngspice decks, the rig around the channel and the supply ramps and start time that the channel decks share, the generated stimulus, measure.py, and blocks.toml for the block benches that no row reads (`make blocks`, outside CI) |
-| scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output) |
-| signoff/ | channel.toml, the locked limits and the pending list |
-| tests/ | known-answer tests of the measurements, with their cases |
-| doc/ | design review table, design failures, simulation cost, plots |
+| benches/ | ngspice decks, the rig around the channel and the supply ramps and start time that the channel decks share, the generated stimulus, measure.py, blocks.toml for the block benches that no row reads (`make blocks`, outside CI) and crossings.toml for the crossed corners (`make crossings`) |
+| layout/ | receiver_core.py, the KLayout script that draws the receiver core |
+| scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output), layout plot (doc/plots/receiver_core_layout.png, from `make layout-plot`) |
+| signoff/ | channel.toml, receiver.toml, the locked limits and the pending list |
+| tests/ | known-answer tests of the measurements with their cases, and the planted faults (tests/faults/) |
+| doc/ | design review table, design failures, simulation cost, crossings, plots |

@@ -75,3 +75,19 @@ Entry 12 left the source of the NaN unknown. Hand reruns of stopped decks from t
 - **chgtol of 1 fC.** The nine stopped decks above (powerup at typical with the transmit side ramped and data 0, and with the receive side ramped and data 0 and 1; at slow_cold transmit side ramped data 0 and receive side ramped data 1; at fast_cold receive side ramped data 0; triangle_static at slow_cold and fast_cold with data at 1; prbs at 200 Mb/s at slow_cold), run whole under trapezoidal and KLU with chgtol 1e-15 and nine runs on the 8 cores, all finished: the six powerup runs settled within 0.47 µs (fast_cold), both triangle runs gave 0 wrong spans, and the 200 Mb/s prbs gave 0 errors with tpd 5.14 ns and pwd 0.72 ns. Each powerup run cost 3.4 to 3.6 min/µs.
 
 Fix: chgtol of 1 fC for every deck (channel.toml), below the charge of a kit cell's internal node, so that truncation-error control takes short steps on the logic's internal nodes while they switch. It costs about 58% more a simulated microsecond (doc/cost.md, section 3). In the CI run of commit 434db78 every run of every channel bench finished and met its row; tpd moved from 3.48 to 3.46 ns and pwd from 0.16 to 0.17 ns at typical, and kick stayed at 1.09 mV. On the kick deck at typical the trapezoidal step-to-step alternation after refresh edges halved (doc/design_review.rst, section 2). The simulator's own gaps remain: ngspice does not restore the last accepted solution before it retries a step for OSDI devices, and the compiled PSP103 does not limit its terminal voltages, so a run that still meets such a step would stop the same way.
+
+## 14. First cuts of the drawn blocks against DRC
+
+The first cut of the comparator failed the kit's DRC on Metal2 minimum area at eight single via stacks and on Metal2 spacing between two gate tracks 0.20 µm apart. The first cut of the passive array failed on Metal3 and Metal4 minimum area (M3.d, M4.d) at a single via stack where the tap lands. Each via stack that ends a wire is now two by two, and the gate tracks were moved apart. Both blocks then passed DRC and LVS, and the whole core passed on its first run (`signoff run signoff/receiver.toml`, 23 December 2026).
+
+## 15. Receiver core bench starting before its bias settled
+
+The receiver_pattern deck first fed its PRBS from 200 ns with data low before it. The C-element came up high, so the first bit (a 1) made no output edge, and the measure matched that bit with an edge 132 ns later and counted 10 errors. A preamble pulse whose falling edge sets both comparators low was added before the pattern. With that edge at 150 ns, 50 ns after the supply ramp ended, slow_cold (schematic) still failed the same way, because the edge did not set the output low. The node bias divider and its 2 pF tap settle with a time constant of about 50 ns at that corner, so the pattern now starts at 400 ns with the preamble's falling edge at 350 ns, as the channel decks start at 440 ns. All four corners then gave zero errors, on the schematic and on the extraction. Why the edge at 150 ns did not set the comparators was not studied further.
+
+## 16. Time-step stops again on the extracted receiver core
+
+In the CI run of commit bb3d2a2, the first with the channel simulated on the extracted receiver core, 17 channel runs stopped with "timestep too small". Sixteen were named on xreset_rx.net1, the internal node of the kit buffer that drives the receive reset port, and one (powerup at slow_cold, receive side ramped, data at 0, at 3.86 ns) on the same node of the transmit reset buffer. Every fast_cold deck that shares the settled start stopped at the same 0.282 us (prbs, ground_ramp, supply_current, pulses, triangle_static with data at 0, clock_stop), 7 of the 16 powerup runs stopped (typical with data at 1, fast_cold and slow_cold), and pulses at typical with data_phase 7 stopped at 2.56 us. Under the schematic and the same setting (chgtol of 1 fC, commit 434db78) every run had finished. The netlist now holds the core's extracted devices and 429 wiring capacitors, so the Newton steps and their order differ, and entry 13 already showed that a change of netlist order alone moves such stops. The stopped runs were not read with the eval wrapper of entry 13, so whether the runaway is again a regenerating latch is not known. The rows that these runs read are in signoff/pending with the figures of the runs that finished, all of which meet their rows. Next: read the fast_cold stop at 0.282 us with the eval wrapper, then try chgtol of 0.5 fC on the stopped decks against its cost.
+
+## 17. Fault builds racing in the temporary folder
+
+In the CI run of commit bb3d2a2 the build of the fault replica_tied_to_node failed, which signoff counts as no catch, while it had passed in the working tree. signoff builds the planted faults in parallel, and the kit's PCell library writes each preprocessed module to the temporary folder under a fixed name (for example via_stack_code_pre.py) and deletes it after loading, so one layout run deleted the file that the other was loading. layout/receiver_core.py now sets Python's temporary folder to a fresh folder of its own before the library is imported and removes it at exit. Two layout runs started together both finished, and in the CI run of commit c20c3ed both faults were caught.
