@@ -280,15 +280,22 @@ named in the last column.
        too small" on a reset port buffer's internal node: every fast_cold
        channel deck at 0.282 µs, 7 of 16 powerup runs and one pulses run.
      - serious
-     - Not fixed yet. The rows that these runs read stay in signoff/pending
-       with the figures of the runs that finished, all of which meet their
-       rows.
-     - doc/failures.md entry 16; the CI run of commit bb3d2a2 (run,
-       extracted).
+     - Not fixed yet. The fast_cold stop was read: three flops of the
+       receive watchdog, clocked on the receive side with no bench
+       breakpoint ahead of them, regenerate within one 0.29 ns step. The
+       settings that end it move other stops or cost more. The rows that
+       these runs read stay in signoff/pending with the figures of the runs
+       that finished, all of which meet their rows.
+     - doc/failures.md entries 16 and 18; the CI run of commit bb3d2a2
+       (run, extracted); hand reruns of 23 December 2026 (run, extracted).
    * - 20
      - The whole CI run takes 93.5 minutes with the extracted core, near
        its 120-minute limit.
      - serious
-     - Not fixed yet. The cost of the channel decks must come down before
-       anything is added to CI.
-     - doc/cost.md, attempt 4; ci_time in signoff/pending.
+     - Not fixed. The rows need about 140 µs of channel simulation at 4.5
+       to 6 min/µs, most of it in the logic's kit cells. Every cheaper
+       simulator setting tried takes longer steps, and trtol of 14 stopped
+       a kick run that CI gates. The design-review rows run longest first so
+       that short runs fill the end.
+     - doc/cost.md, attempts 4 and 5 and section 3; ci_time in
+       signoff/pending.

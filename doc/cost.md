@@ -79,3 +79,26 @@ The first 800 ns of the prbs deck at typical (supply ramps, resets, the first re
 | chgtol 0.1 fC | 6.22 | +123% |
 
 A smaller chgtol brings the charges of the logic's internal nodes under truncation-error control, and at 0.1 fC both runs tried whole finished (doc/failures.md, entry 13); 1 fC let all nine stopped decks tried finish, and is the setting of attempt 3.
+
+### 3.1 Settings tried on the extracted core
+
+The first 800 ns of the prbs deck at typical on the extracted receiver core, each setting a hand run in /tmp, eight runs in parallel on the 8 cores, 23 December 2026 (doc/failures.md, entry 18). Every setting below keeps trapezoidal integration, KLU, cshunt and rshunt.
+
+| Setting | min/µs | Against the current setting | Run |
+|---|---|---|---|
+| chgtol 1 fC (current) | 5.81 | — | finished |
+| chgtol 0.7 fC | 6.16 | +6% | finished |
+| chgtol 3 fC | 4.95 | -15% | finished |
+| chgtol 2 fC | — | — | stopped at 0.203 µs |
+| chgtol 10 fC (the default) | 3.91 | -33% | finished |
+| chgtol 10 fC, longest step 0.2 ns | 4.77 | -18% | finished |
+| chgtol 1 fC, reltol 2e-3 | 4.20 | -28% | finished |
+| chgtol 1 fC, trtol 14 | 4.24 | -27% | finished |
+
+With four runs in parallel, the current setting cost 5.90 min/µs, the default chgtol 3.56 and trtol of 14 4.21, and 1 ns clock edges stopped at 0.380 µs. On the first 0.6 µs of the fast_cold deck, which stops at 0.282 µs under the current setting, chgtol of 0.7 fC cost 5.65 min/µs, Sparse 6.30, a longest step of 0.2 ns 6.21 and of 0.1 ns 7.69, reltol of 5e-4 7.17 and gear 7.69, and chgtol of 0.5 fC stopped at 0.517 µs.
+
+trtol of 14 was then tried on the runs whose rows CI gates. The kick deck at fast_cold stopped at 10.2 ns, so the setting was not kept. Every cheaper setting takes longer steps, and longer steps are what let a regenerating latch stop a run, so the cost of the channel decks does not come down by a simulator setting without more stops.
+
+### 3.2 What a whole run needs
+
+The rows of the specification alone need about 91 µs of channel simulation (16 powerup runs of 4 µs, 8 prbs, 8 ground_ramp and one supply_current run), and the rows of the design review about 49 µs more (pulses, triangle_static, clock_stop and pattern_1010 at every corner). At 4.5 to 6 min/µs with eight runs in parallel, that is 630 to 840 minutes of one thread, or 80 to 105 minutes on 8 cores before the comparator samples, the receiver core and the logic tests. The 17 runs that stop early on the extraction save an estimated 180 minutes of one thread, so a run in which all of them finished would take about 20 minutes more than attempt 5. The logic's kit cells make about 97% of this cost (a front-end deck without logic costs 0.13 min/µs), and the machine's speed varied by up to 2 times between runs (section 2). The 30 minutes aimed at are out of reach with every row on transistors, and ci_time stays in signoff/pending with its figures.

@@ -91,3 +91,11 @@ In the CI run of commit bb3d2a2, the first with the channel simulated on the ext
 ## 17. Fault builds racing in the temporary folder
 
 In the CI run of commit bb3d2a2 the build of the fault replica_tied_to_node failed, which signoff counts as no catch, while it had passed in the working tree. signoff builds the planted faults in parallel, and the kit's PCell library writes each preprocessed module to the temporary folder under a fixed name (for example via_stack_code_pre.py) and deletes it after loading, so one layout run deleted the file that the other was loading. layout/receiver_core.py now sets Python's temporary folder to a fresh folder of its own before the library is imported and removes it at exit. Two layout runs started together both finished, and in the CI run of commit c20c3ed both faults were caught.
+
+## 18. The fast_cold stop read, and cheaper settings tried
+
+The stop of entry 16 at 0.282 µs was rerun by hand from the fast_cold prbs deck of `signoff sim` (23 December 2026) under the eval wrapper of entry 13, rebuilt for this reading and not kept. The step that fails starts at 0.282248 µs and is 0.287 ns long. In its first Newton iteration the internal nodes of three flops of the receive watchdog leave the rails (93.8 V, -17.0 V, 9.8 V, -2.7 V): the edge catchers caught_p and caught_n and the flop that samples them on clock_rx. The catcher caught_p is clocked by monitor_p, which was at 0.27 V and rising. In the next iteration every node is NaN, and the run stops as in entry 12. The cause is the one of entry 13, a latch that regenerates within a step several times longer than its node capacitance over its loop transconductance. Here the latch is clocked by a signal made on the receive side, so no breakpoint of a bench source shortens the step ahead of it. The node that the stop message names is only the first that ngspice numbers, as before.
+
+The extraction slows the edges that clock those catchers. In the first 280 ns of the same deck at fast_cold, the comparator outputs take 0.33 to 0.44 ns from 10 to 90% on the extraction against 0.23 to 0.25 ns on the schematic, and the monitor outputs 0.12 to 0.31 ns against 0.13 to 0.18 ns. This fits more stops on the extraction, but was not shown to cause them.
+
+Settings were tried on the first 0.6 µs of that deck and on the first 0.8 µs of the prbs deck at typical, eight runs in parallel (doc/cost.md, section 3). At fast_cold, chgtol of 0.5 fC stopped at 0.517 µs, while chgtol of 0.7 fC, a longest step of 0.1 or 0.2 ns, Sparse, reltol of 5e-4 and gear each ran past 0.282 µs to 0.6 µs. At typical, chgtol of 2 fC stopped at 0.203 µs, in the same sampling flop of the watchdog (nodes at 1077 V and -854 V), and 1 ns clock edges in place of 0.2 ns stopped at 0.380 µs. Every setting that costs less than the current one also takes longer steps, and the one tried on the rows that CI gates, trtol of 14 (29% cheaper), stopped the kick deck, which has no logic, at fast_cold at 10.2 ns during its supply ramp, on a run that finishes under the current setting. So no cheaper setting was kept, and a setting that ends one stop moves the others, as in entry 13. The current setting stays, and so do the stopped rows in signoff/pending.
