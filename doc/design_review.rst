@@ -153,6 +153,16 @@ sign, fell from 6.4 to 3.3 mV on the driver outputs tx_p and tx_n and from
 replica_p; kick went from 1.090 to 1.089 mV. The whole-channel prbs deck was
 not read this way under the new setting.
 
+The look was repeated for trtol of 14 with a longest step of 0.5 ns, a setting
+tried for its cost and not kept (doc/failures.md, entry 19), on the
+kick deck at typical with the extracted core (hand runs of the ``signoff sim``
+deck, 23 December 2026), against the setting before it. The largest
+alternation after 280 ns fell from 3.1 to 2.5 mV on tx_p and tx_n and from
+1.5 to 0.6 mV on replica_p, and rose from 3.5 to 5.7 mV on node_p and from
+3.4 to 10.4 mV on node_n, each within 2 ns of a refresh edge. Where both lines
+had been still for 5 ns it was at most 1.9 mV on the lines and 0.6 mV on the
+nodes. kick went from 0.923 to 0.919 mV.
+
 3. Findings of the corner review
 ================================
 
@@ -280,22 +290,24 @@ named in the last column.
        too small" on a reset port buffer's internal node: every fast_cold
        channel deck at 0.282 µs, 7 of 16 powerup runs and one pulses run.
      - serious
-     - Not fixed yet. The fast_cold stop was read: three flops of the
-       receive watchdog, clocked on the receive side with no bench
-       breakpoint ahead of them, regenerate within one 0.29 ns step. The
-       settings that end it move other stops or cost more. The rows that
-       these runs read stay in signoff/pending with the figures of the runs
-       that finished, all of which meet their rows.
-     - doc/failures.md entries 16 and 18; the CI run of commit bb3d2a2
-       (run, extracted); hand reruns of 23 December 2026 (run, extracted).
+     - Not fixed yet. The stops read at fast_cold and typical start in
+       flops of the receive watchdog, switched by a monitor edge with no
+       bench breakpoint ahead of it, within one step of 0.29 to 0.42 ns.
+       The settings that end one stop move others, the cheapest tried
+       stopped more runs, and kit buffers on the monitor outputs did not end
+       them. The rows that these runs read stay
+       in signoff/pending with the figures of the runs that finished, all
+       of which meet their rows.
+     - doc/failures.md entries 16, 18 and 19; the CI run of commit bb3d2a2
+       (run, extracted); hand runs of 23 December 2026 (run, extracted).
    * - 20
-     - The whole CI run takes 93.5 minutes with the extracted core, near
-       its 120-minute limit.
+     - The whole CI run takes 93.5 to 100.3 minutes with the extracted
+       core, near its 120-minute limit.
      - serious
-     - Not fixed. The rows need about 140 µs of channel simulation at 4.5
-       to 6 min/µs, most of it in the logic's kit cells. Every cheaper
-       simulator setting tried takes longer steps, and trtol of 14 stopped
-       a kick run that CI gates. The design-review rows run longest first so
-       that short runs fill the end.
-     - doc/cost.md, attempts 4 and 5 and section 3; ci_time in
+     - Not fixed. The rows need about 140 µs of channel simulation, most
+       of its cost in the logic's kit cells. trtol of 14 with a longest step
+       of 0.5 ns took about a third fewer time points for the same figures,
+       but stopped more runs, so it was not kept. The design-review rows run
+       longest first so that short runs fill the end.
+     - doc/cost.md, attempts 4 to 6 and section 3; ci_time in
        signoff/pending.

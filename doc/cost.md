@@ -97,8 +97,18 @@ The first 800 ns of the prbs deck at typical on the extracted receiver core, eac
 
 With four runs in parallel, the current setting cost 5.90 min/µs, the default chgtol 3.56 and trtol of 14 4.21, and 1 ns clock edges stopped at 0.380 µs. On the first 0.6 µs of the fast_cold deck, which stops at 0.282 µs under the current setting, chgtol of 0.7 fC cost 5.65 min/µs, Sparse 6.30, a longest step of 0.2 ns 6.21 and of 0.1 ns 7.69, reltol of 5e-4 7.17 and gear 7.69, and chgtol of 0.5 fC stopped at 0.517 µs.
 
-trtol of 14 was then tried on the runs whose rows CI gates. The kick deck at fast_cold stopped at 10.2 ns, so the setting was not kept. Every cheaper setting takes longer steps, and longer steps are what let a regenerating latch stop a run, so the cost of the channel decks does not come down by a simulator setting without more stops.
+trtol of 14 was then tried on the runs whose rows CI gates, and the kick deck at fast_cold stopped at 10.2 ns. Time points, which other runs on the machine do not change, were counted on the first 0.4 µs of the prbs deck at typical (ngspice's rusage) for the settings below (doc/failures.md, entry 19).
+
+| Setting (all with chgtol 1 fC) | Time points | Rejected | Against the setting before |
+|---|---|---|---|
+| trtol 7, longest step 1 ns (before) | 4057 | 1059 | — |
+| trtol 10 | 3229 | — | -20% |
+| trtol 14 | 2566 | 305 | -37% |
+| trtol 14, longest step 0.25 ns | 3285 | — | -19% |
+| trtol 14, longest step 0.5 ns | 2774 | — | -32% |
+
+Device evaluation takes 90% of a run's time (110 of 122 s in the run before), and a time point takes about four Newton iterations, so time follows the count of time points. itl4 of 3 to 20 gave the same count of iterations and time points. Under trtol of 14 with a longest step of 0.5 ns the powerup runs that finished cost 3.35 to 3.82 min/µs, with 8 to 18 runs on the 8 cores. That setting passed every run that CI gates with the same figures, but stopped at least 19 channel runs in 19 separate events, against 17 runs in 9 events under the current setting, so it was not kept. A cheaper setting buys its time with more stops.
 
 ### 3.2 What a whole run needs
 
-The rows of the specification alone need about 91 µs of channel simulation (16 powerup runs of 4 µs, 8 prbs, 8 ground_ramp and one supply_current run), and the rows of the design review about 49 µs more (pulses, triangle_static, clock_stop and pattern_1010 at every corner). At 4.5 to 6 min/µs with eight runs in parallel, that is 630 to 840 minutes of one thread, or 80 to 105 minutes on 8 cores before the comparator samples, the receiver core and the logic tests. The 17 runs that stop early on the extraction save an estimated 180 minutes of one thread, so a run in which all of them finished would take about 20 minutes more than attempt 5. The logic's kit cells make about 97% of this cost (a front-end deck without logic costs 0.13 min/µs), and the machine's speed varied by up to 2 times between runs (section 2). The 30 minutes aimed at are out of reach with every row on transistors, and ci_time stays in signoff/pending with its figures.
+The rows of the specification alone need about 91 µs of channel simulation (16 powerup runs of 4 µs, 8 prbs, 8 ground_ramp and one supply_current run), and the rows of the design review about 49 µs more (pulses, triangle_static, clock_stop and pattern_1010 at every corner). At 4.5 to 6 min/µs with eight runs in parallel under the setting before, that is 630 to 840 minutes of one thread, or 80 to 105 minutes on 8 cores before the comparator samples, the receiver core and the logic tests. The 17 runs that stopped early in attempt 5 saved an estimated 180 minutes of one thread, so a run in which all of them finished would have taken about 20 minutes more. The logic's kit cells make about 97% of this cost (a front-end deck without logic costs 0.13 min/µs), and the machine's speed varied by up to 2 times between runs (section 2). The 30 minutes aimed at are out of reach with every row on transistors, and ci_time stays in signoff/pending with its figures.

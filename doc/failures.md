@@ -98,4 +98,12 @@ The stop of entry 16 at 0.282 µs was rerun by hand from the fast_cold prbs deck
 
 The extraction slows the edges that clock those catchers. In the first 280 ns of the same deck at fast_cold, the comparator outputs take 0.33 to 0.44 ns from 10 to 90% on the extraction against 0.23 to 0.25 ns on the schematic, and the monitor outputs 0.12 to 0.31 ns against 0.13 to 0.18 ns. This fits more stops on the extraction, but was not shown to cause them.
 
-Settings were tried on the first 0.6 µs of that deck and on the first 0.8 µs of the prbs deck at typical, eight runs in parallel (doc/cost.md, section 3). At fast_cold, chgtol of 0.5 fC stopped at 0.517 µs, while chgtol of 0.7 fC, a longest step of 0.1 or 0.2 ns, Sparse, reltol of 5e-4 and gear each ran past 0.282 µs to 0.6 µs. At typical, chgtol of 2 fC stopped at 0.203 µs, in the same sampling flop of the watchdog (nodes at 1077 V and -854 V), and 1 ns clock edges in place of 0.2 ns stopped at 0.380 µs. Every setting that costs less than the current one also takes longer steps, and the one tried on the rows that CI gates, trtol of 14 (29% cheaper), stopped the kick deck, which has no logic, at fast_cold at 10.2 ns during its supply ramp, on a run that finishes under the current setting. So no cheaper setting was kept, and a setting that ends one stop moves the others, as in entry 13. The current setting stays, and so do the stopped rows in signoff/pending.
+Settings were tried on the first 0.6 µs of that deck and on the first 0.8 µs of the prbs deck at typical, eight runs in parallel (doc/cost.md, section 3.1). At fast_cold, chgtol of 0.5 fC stopped at 0.517 µs, while chgtol of 0.7 fC, a longest step of 0.1 or 0.2 ns, Sparse, reltol of 5e-4 and gear each ran past 0.282 µs to 0.6 µs. At typical, chgtol of 2 fC stopped at 0.203 µs, in the same sampling flop of the watchdog (nodes at 1077 V and -854 V), and 1 ns clock edges in place of 0.2 ns stopped at 0.380 µs. A setting that ends one stop moves the others, as in entry 13.
+
+## 19. A cheaper setting, and buffered monitor outputs tried
+
+Every setting of entry 18 that costs less takes longer steps. trtol of 14 alone (27% cheaper) stopped the kick deck, which has no logic, at fast_cold at 10.2 ns during its supply ramp. With a longest step of 0.5 ns added in every deck's .tran line, no step in a quiet stretch is longer than 0.5 ns, the kick deck ran at every corner, and the first 0.4 µs of the prbs deck at typical took 2774 time points against 4057 under the setting of entry 13 (trtol 7, longest step 1 ns). This setting was then run, by `signoff sim` on 23 and 24 December 2026 (extracted), on every run that CI gates and on the runs that had stopped. At typical the prbs deck gave 0 errors, tpd 4.08 ns and pwd 0.15 ns (4.09 and 0.17 under the old setting), supply_current 1.489 mA and 0 errors of 1010 (1.49), kick 0.919 mV (0.923), and the 30-sample trip distances at slow_cold a least 3-sigma of 68.7 mV (68.7). The prbs deck at fast_cold, at 100 and 200 Mb/s, ran past the stop of entry 18 and gave 0 errors. Of the 16 powerup runs, 6 stopped: at typical with data 0 and the receive side ramped (3.04 µs), with data 1 and either side ramped (2.56 and 3.76 µs), at slow_cold with data 0 and the receive side ramped (2.05 µs) and with data 1 and the transmit side ramped (1.58 µs), and at fast_cold with data 1 and the transmit side ramped (1.42 µs). The other channel decks were then run at every corner under this setting. Stops came in 13 more runs, each at its own instant: prbs at slow_hot (100 Mb/s) and slow_cold (200 Mb/s), ground_ramp at slow_hot (20 V/µs) and at slow_cold (both slews), supply_current at fast_cold, pulses at typical and slow_cold (phase 3) and at fast_cold (phase 7), triangle_static at typical (data 1) and at slow_cold (both levels), and clock_stop at slow_cold. Some runs were cut before their ends, so at least 19 runs stop in 19 separate events, against 17 runs in 9 events under the setting of entry 13, whose fast_cold stop is shared by nine decks. The cheaper setting stops more runs, so it was not kept, and the setting of entry 13 stays.
+
+The stop at 2.56 µs was read with the wrapper of entry 18. The failing step is 0.415 ns long and comes a few ns after a refresh flip, as the monitor edges reach the watchdog, and the first iterate sends the internal nodes of one of the watchdog's count flops to -35 V and 44 V. The runaway again starts at a receive-side event that no bench breakpoint precedes.
+
+The extraction slows the monitor edges (entry 18), so a kit buffer (sg13g2_buf_1) was tried on each monitor output before the watchdog, to give the catchers' clock pins a standard cell's edge. In hand runs of the six stopped powerup decks with the buffers added, 4 of the 6 stopped at other instants (1.87 to 2.44 µs), so the buffers were not kept, as they do not end the stops. The stopped rows stay in signoff/pending with the figures of the runs that finish.
