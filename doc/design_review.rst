@@ -301,13 +301,14 @@ named in the last column.
      - doc/failures.md entries 16, 18 and 19; the CI run of commit bb3d2a2
        (run, extracted); hand runs of 23 December 2026 (run, extracted).
    * - 20
-     - The whole CI run takes 93.5 to 100.3 minutes with the extracted
+     - The whole CI run took 93.5 to 100.3 minutes with the extracted
        core, near its 120-minute limit.
      - serious
      - Not fixed. The rows need about 140 µs of channel simulation, most
        of its cost in the logic's kit cells. trtol of 14 with a longest step
        of 0.5 ns took about a third fewer time points for the same figures,
        but stopped more runs, so it was not kept. The design-review rows run
-       longest first so that short runs fill the end.
+       longest first so that short runs fill the end, and the next whole run
+       took 70.7 minutes.
      - doc/cost.md, attempts 4 to 6 and section 3; ci_time in
        signoff/pending.

@@ -35,7 +35,7 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows from two whole `signoff run signoff/channel.toml` runs, each in CI on a clean clone on 23 December 2026 (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The schematic columns come from commit 434db78, where the receiver core was still a schematic with estimated wire loads. The extracted columns come from commit bb3d2a2 (the CI run of commit c20c3ed, with the same netlists, gave the same figures and the same stopped runs), where every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic as synthesised kit cells at transistor level. In the extracted run, 17 runs stopped with "timestep too small" (doc/failures.md, entry 16): every fast_cold channel deck, 7 of the 16 powerup runs and one pulses run at typical. Their worst figures are over the runs that finished, and those rows are listed in signoff/pending.
+The table below gives the figures of the specification's rows and of the project's own rows from two whole `signoff run signoff/channel.toml` runs, each in CI on a clean clone on 23 December 2026 (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The schematic columns come from commit 434db78, where the receiver core was still a schematic with estimated wire loads. The extracted columns come from commit bb3d2a2 (the CI runs of commits c20c3ed and 02d4953, with the same netlists, gave the same figures and the same stopped runs), where every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic as synthesised kit cells at transistor level. In the extracted run, 17 runs stopped with "timestep too small" (doc/failures.md, entry 16): every fast_cold channel deck, 7 of the 16 powerup runs and one pulses run at typical. Their worst figures are over the runs that finished, and those rows are listed in signoff/pending.
 
 | Row | Limit | Schematic, typical | Schematic, worst of four corners | Extracted, typical | Extracted, worst of the runs that finished | Bench |
 |---|---|---|---|---|---|---|
@@ -58,7 +58,7 @@ The table below gives the figures of the specification's rows and of the project
 
 The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS).
 
-In the schematic run every run finished. Runs had stopped on "timestep too small" where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A charge tolerance of 1 fC, below the charge of a kit cell's internal node, kept the steps short while the logic switched, at about 58% more simulation time, and every schematic run finished (doc/failures.md, entries 12 and 13). With the extracted receiver core the same setting no longer holds every run (entry 16). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved, under the default charge tolerance of 10 fC (schematic): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
+In the schematic run every run finished. Runs had stopped on "timestep too small" where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A charge tolerance of 1 fC, below the charge of a kit cell's internal node, kept the steps short while the logic switched, at about 58% more simulation time, and every schematic run finished (doc/failures.md, entries 12 and 13). With the extracted receiver core the same setting no longer holds every run (entry 16). The stops read on the extraction start in flops of the receive watchdog as a monitor edge arrives, and neither a cheaper setting nor buffered monitor outputs ended them (entries 18 and 19). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved, under the default charge tolerance of 10 fC (schematic): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
 ![PRBS start at typical](doc/plots/prbs_typical.png)
 

@@ -40,12 +40,15 @@ The whole run simulated 131 µs in 526 minutes of one thread (user time 522 minu
 | 3 | chgtol of 1 fC for every deck, against the time-step stops (doc/failures.md, entry 13), which costs more a simulated µs; every run now finishes, so about 138 µs are simulated against 131 | 72.5 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN) | clean clone with an empty HOME, 23 December 2026, commit 434db78, machine otherwise idle |
 | 4 | the receiver core drawn: every channel deck simulates its extraction (429 wiring capacitors more), the comparator bench drives the core's own comparators, and signoff/receiver.toml adds DRC, LVS, a 32-bit pattern at four corners and two planted faults (about 30 s) | 93.5 minutes (the whole of `.ci/run`; it failed, on the stops of doc/failures.md entry 16 and on a fault build that raced in the temporary folder) | clean clone with an empty HOME, 23 December 2026, commit bb3d2a2, machine otherwise idle |
 | 5 | each layout run in a temporary folder of its own, the stopped rows pending; the same decks and netlists as attempt 4 | 100.3 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN for the channel, SIGNOFF PASS for the receiver core) | clean clone with an empty HOME, 23 December 2026, commit c20c3ed, machine otherwise idle |
+| 6 | the design-review rows listed longest run first, so that the short kick runs start last; the same decks, netlists and setting as attempt 5, with the same 17 runs stopping at the same instants | 70.7 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN for the channel, SIGNOFF PASS for the receiver core; the channel's rows took 70.3 minutes) | clean clone with an empty HOME, 24 December 2026, commit 02d4953, machine otherwise idle |
 
 Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. The same runs stopped in both, as the decks are deterministic. ci_time stays in signoff/pending with its figure.
 
 The same machine gave different speeds on different runs. A CI run of commit 251734a (the setting of attempt 2; signoff refused the pulses bench for a deck expression, so its 8 runs did not run) took 35.7 minutes on 23 December 2026, its powerup runs costing 1.9 to 2.4 min/µs, against 3.4 to 4.4 in the run of section 1.2 under that same setting. The cause of that difference was not found. Attempt 3's powerup runs cost 3.1 to 3.9 min/µs, about 1.75 times those of the 35.7-minute run; were the machine as slow as in section 1.2, attempt 3 could take up to about 1.75 times its 72.5 minutes, past the 120-minute limit. ci_time stays in signoff/pending.
 
 Attempt 4 took 93.5 minutes, although 17 of its runs stopped early, and attempt 5, with the same runs stopping at the same instants and the same figures, took 100.3 minutes. Before it, the prbs deck at typical was run once on the schematic without wire loads and once on the extraction, side by side with four other runs: 7.1 and 8.5 min/µs, so the extraction costs about 20% more a simulated µs. In attempt 4 the prbs runs that finished cost 7.0 min/µs on average (from the deck's own CPU reading) and the powerup runs 4.6, against 5.6 and 3.5 in attempt 3. A whole run in which every deck finishes would take longer still, so the CI run is now near its 120-minute limit. Cutting the cost of the channel decks is the next step before anything is added to CI.
+
+Attempt 6 simulated the same runs as attempt 5 in 70.7 minutes against 100.3. How much of the difference comes from the order of the rows and how much from the machine's speed, which varied by up to 2 times before, was not measured, as the run folders of attempt 5 were not kept. ci_time stays in signoff/pending.
 
 ### 2.1 Attempt 3, each channel deck
 
