@@ -299,7 +299,8 @@ named in the last column.
        in signoff/pending with the figures of the runs that finished, all
        of which meet their rows.
      - doc/failures.md entries 16, 18 and 19; the CI run of commit bb3d2a2
-       (run, extracted); hand runs of 23 December 2026 (run, extracted).
+       (run, extracted); hand runs of 23 and 24 December 2026 (run,
+       extracted).
    * - 20
      - The whole CI run took 93.5 to 100.3 minutes with the extracted
        core, near its 120-minute limit.

@@ -106,4 +106,4 @@ Every setting of entry 18 that costs less takes longer steps. trtol of 14 alone 
 
 The stop at 2.56 µs was read with the wrapper of entry 18. The failing step is 0.415 ns long and comes a few ns after a refresh flip, as the monitor edges reach the watchdog, and the first iterate sends the internal nodes of one of the watchdog's count flops to -35 V and 44 V. The runaway again starts at a receive-side event that no bench breakpoint precedes.
 
-The extraction slows the monitor edges (entry 18), so a kit buffer (sg13g2_buf_1) was tried on each monitor output before the watchdog, to give the catchers' clock pins a standard cell's edge. In hand runs of the six stopped powerup decks with the buffers added, 4 of the 6 stopped at other instants (1.87 to 2.44 µs), so the buffers were not kept, as they do not end the stops. The stopped rows stay in signoff/pending with the figures of the runs that finish.
+The extraction slows the comparator edges and some of the monitor edges (entry 18), so a kit buffer (sg13g2_buf_1) was tried on each monitor output before the watchdog, to give the catchers' clock pins a standard cell's edge. In hand runs of the six stopped powerup decks with the buffers added, 4 of the 6 stopped at other instants (1.87 to 2.44 µs), so the buffers were not kept, as they do not end the stops. The stopped rows stay in signoff/pending with the figures of the runs that finish.
