@@ -75,6 +75,23 @@ crossing-prbs: logic
 	    grep "^prbs " build/crossings/$$run.log; \
 	done
 
+# prbs, the four powerup runs, clock_stop and pulses at typical in both logic
+# views on the same netlists, outside CI (benches/views.toml); each
+# transistor-level deck is the event-driven one with the other view included
+VIEW_BENCHES       = prbs powerup clock_stop pulses
+VIEW_AT_prbs       = --at bitrate=1e8
+VIEW_AT_powerup    = --at ramp_side=0,1 --at data_level=0,1
+VIEW_AT_pulses     = --at data_phase=3,7
+
+views: $(addprefix view-,$(VIEW_BENCHES))
+
+view-%: logic layout
+	@mkdir -p build/views
+	@sed 's#circuits/logic_events.spice#circuits/logic_cells.spice#' benches/$*.sp > build/views/$*.sp
+	@signoff sim benches/views.toml $* $*_cells -j $(CROSS_JOBS) --corner typical $(VIEW_AT_$*) --out build/views/$* \
+	    > build/views/$*.log 2>&1 || { cat build/views/$*.log; exit 1; }
+	@grep -E "^$*(_cells)? " build/views/$*.log
+
 # -----------------------------------------------------------------------------
 # Layout
 # -----------------------------------------------------------------------------
@@ -111,21 +128,28 @@ stimulus-check:
 stimulus:
 	$(PYTHON) scripts/make_stimulus.py benches/stimulus.inc
 
-.PHONY: all test clean prbs blocks crossings layout layout-plot unit-test scripts-test stimulus-check stimulus
+.PHONY: all test clean prbs blocks crossings views layout layout-plot unit-test scripts-test stimulus-check stimulus
 
 # -----------------------------------------------------------------------------
 # Logic
 # -----------------------------------------------------------------------------
 
 LOGIC_BUILD = build/logic
-LOGIC_TOPS  = tx_refresh rx_watchdog
+LOGIC_TOPS  = tx_refresh tx_control rx_watchdog
 LOGIC_TESTS = alias pulses interval watchdog
+LOGIC_VIEWS = rtl gate wrapper
+
+SOURCES_tx_refresh  = logic/tx_control.sv logic/tx_refresh.sv
+SOURCES_tx_control  = logic/tx_control.sv
+SOURCES_rx_watchdog = logic/rx_watchdog.sv
 
 PORTS_tx_refresh  = clock reset_n data line_p line_n
+PORTS_tx_control  = clock reset_n data select_p select_n captured
 PORTS_rx_watchdog = clock reset_n monitor_p monitor_n force_high
 
-RTL   = $(addprefix logic/,$(addsuffix .sv,$(LOGIC_TOPS)))
-GATES = $(addprefix $(LOGIC_BUILD)/,$(addsuffix .v,$(LOGIC_TOPS)))
+RTL     = logic/tx_control.sv logic/tx_refresh.sv logic/rx_watchdog.sv
+GATES   = $(LOGIC_BUILD)/tx_refresh.v $(LOGIC_BUILD)/rx_watchdog.v
+WRAPPER = logic/channel_logic.sv $(LOGIC_BUILD)/tx_control.v $(LOGIC_BUILD)/rx_watchdog.v
 
 IVERILOG = iverilog -g2012 -Wno-timescale -I logic/tests
 VVP      = vvp -n -N
@@ -133,16 +157,24 @@ VVP      = vvp -n -N
 .PHONY: logic logic-test logic-reset
 .SECONDARY: $(addprefix $(LOGIC_BUILD)/,$(addsuffix .json,$(LOGIC_TOPS)))
 
-logic: $(GATES) $(addprefix $(LOGIC_BUILD)/,$(addsuffix .spice,$(LOGIC_TOPS)))
+# transistor-level netlists of every block, and the event-driven view of
+# both sides' sequential logic that the channel decks load into d_cosim
+logic: $(addprefix $(LOGIC_BUILD)/,$(addsuffix .v,$(LOGIC_TOPS)) $(addsuffix .spice,$(LOGIC_TOPS))) \
+       $(LOGIC_BUILD)/channel_logic.vvp
 
-$(LOGIC_BUILD)/%.v $(LOGIC_BUILD)/%.json: logic/%.sv logic/synth.tcl
+.SECONDEXPANSION:
+$(LOGIC_BUILD)/%.v $(LOGIC_BUILD)/%.json: $$(SOURCES_$$*) logic/synth.tcl
 	mkdir -p $(LOGIC_BUILD)
-	TOP=$* OUT=$(LOGIC_BUILD) yosys -q -l $(LOGIC_BUILD)/$*.yosys.log -c logic/synth.tcl
+	TOP=$* SOURCES="$(SOURCES_$*)" OUT=$(LOGIC_BUILD) yosys -q -l $(LOGIC_BUILD)/$*.yosys.log -c logic/synth.tcl
 
 $(LOGIC_BUILD)/%.spice: $(LOGIC_BUILD)/%.json scripts/yosys_to_spice.py
 	$(PYTHON) scripts/yosys_to_spice.py $< $* $(KIT_SPICE) $@ --ports "$(PORTS_$*)"
 
-# rtl runs the SystemVerilog, gate the synthesised netlists, both on the kit's cell models
+$(LOGIC_BUILD)/channel_logic.vvp: $(WRAPPER)
+	$(IVERILOG) -s channel_logic -o $@ $(WRAPPER) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
+
+# rtl runs the SystemVerilog, gate the synthesised netlists, wrapper the
+# channel decks' event-driven view with the line cells; all on the kit's cell models
 $(LOGIC_BUILD)/test_%.rtl.vvp: logic/tests/test_%.sv logic/tests/harness.svh $(RTL)
 	mkdir -p $(LOGIC_BUILD)
 	$(IVERILOG) -o $@ $< $(RTL) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
@@ -150,14 +182,17 @@ $(LOGIC_BUILD)/test_%.rtl.vvp: logic/tests/test_%.sv logic/tests/harness.svh $(R
 $(LOGIC_BUILD)/test_%.gate.vvp: logic/tests/test_%.sv logic/tests/harness.svh $(GATES)
 	$(IVERILOG) -DGATE -o $@ $< $(GATES) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
 
-logic-test: $(foreach test,$(LOGIC_TESTS),$(LOGIC_BUILD)/test_$(test).rtl.vvp $(LOGIC_BUILD)/test_$(test).gate.vvp)
-	@status=0; for test in $(LOGIC_TESTS); do for view in rtl gate; do \
+$(LOGIC_BUILD)/test_%.wrapper.vvp: logic/tests/test_%.sv logic/tests/harness.svh $(WRAPPER)
+	$(IVERILOG) -DWRAPPER -o $@ $< $(WRAPPER) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
+
+logic-test: $(foreach test,$(LOGIC_TESTS),$(foreach view,$(LOGIC_VIEWS),$(LOGIC_BUILD)/test_$(test).$(view).vvp))
+	@status=0; for test in $(LOGIC_TESTS); do for view in $(LOGIC_VIEWS); do \
 	    echo "== $$test ($$view)"; \
 	    $(VVP) $(LOGIC_BUILD)/test_$$test.$$view.vvp || status=1; \
 	done; done; exit $$status
 
-logic-reset: $(LOGIC_BUILD)/test_reset.rtl.vvp $(LOGIC_BUILD)/test_reset.gate.vvp
-	@status=0; for view in rtl gate; do \
+logic-reset: $(foreach view,$(LOGIC_VIEWS),$(LOGIC_BUILD)/test_reset.$(view).vvp)
+	@status=0; for view in $(LOGIC_VIEWS); do \
 	    echo "== reset ($$view)"; \
 	    $(VVP) $(LOGIC_BUILD)/test_reset.$$view.vvp || status=1; \
 	done; exit $$status

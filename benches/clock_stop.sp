@@ -1,6 +1,7 @@
 * clock_stop.sp  Watchdog forces the output high when refresh stops
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/circuits/logic_events.spice
 
 * conditions
 * clock_tx stops while low and restarts 1.2 us later

@@ -36,9 +36,10 @@ Xmon     out_b_p out_n mon_p mon_n vdd_logic 0 rx_monitor
 XCW1     mon_p     0  cparasitic c=2f
 XCW2     mon_n     0  cparasitic c=2f
 
-* The step is held under the latch's regeneration time constant. A longer step
-* can meet it as a trip point is left, and the solver then stalls.
-.tran 1n 1900n 0 0.1n
+* The step is held to a fraction of the ramp's 0.5 mV/ns, because a step that
+* meets a latch leaving its trip point can stall the solver (doc/failures.md,
+* entry 21).
+.tran 1n 1900n 0 0.25n
 
 .control
 set num_threads=1

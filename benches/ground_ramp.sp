@@ -1,6 +1,7 @@
 * ground_ramp.sp  PRBS through a 10 V ground triangle between the sides
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/circuits/logic_events.spice
 .include $ROOT/benches/stimulus.inc
 
 * conditions

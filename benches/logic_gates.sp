@@ -19,8 +19,11 @@ Vrx      vdd_rx  0  {vdd_logic}
 * Stimulus, 50 ohm and 0.2 ns edges
 * -----------------------------------------------------------------------------
 * clock_tx crosses half supply at 10 ns + k 20 ns and stops after 890 ns.
-* data follows the interface rule, changing 5 ns after a rising clock_tx edge
-* or one 10 ns bit later: 24 bits from 395 ns, then idle at 0.
+* data follows the interface rule, changing data_phase after a rising clock_tx
+* edge or one 10 ns bit later: 24 bits from 390 ns + data_phase, then idle at 0.
+* The row runs both ends of the 3 ns to 7 ns window.
+.param data_phase = 5
+.param shift = {(data_phase - 5)*1n}
 
 Vclock_tx  clock_tx_s  0  PULSE(0 {vdd_logic} 9.9n 0.2n 0.2n 9.8n 20n 45)
 Rclock_tx  clock_tx_s  clock_tx  50
@@ -32,14 +35,14 @@ Rreset_rx  reset_s     reset_rx  50
 
 * bits 1010 1010 1100 1110 0010 1100
 Vdata  data_s  0  PWL(0 0
-+ 394.9n 0          395.1n {vdd_logic}  404.9n {vdd_logic}  405.1n 0
-+ 414.9n 0          415.1n {vdd_logic}  424.9n {vdd_logic}  425.1n 0
-+ 434.9n 0          435.1n {vdd_logic}  444.9n {vdd_logic}  445.1n 0
-+ 454.9n 0          455.1n {vdd_logic}  464.9n {vdd_logic}  465.1n 0
-+ 474.9n 0          475.1n {vdd_logic}  494.9n {vdd_logic}  495.1n 0
-+ 514.9n 0          515.1n {vdd_logic}  544.9n {vdd_logic}  545.1n 0
-+ 574.9n 0          575.1n {vdd_logic}  584.9n {vdd_logic}  585.1n 0
-+ 594.9n 0          595.1n {vdd_logic}  614.9n {vdd_logic}  615.1n 0)
++ {394.9n+shift} 0          {395.1n+shift} {vdd_logic}  {404.9n+shift} {vdd_logic}  {405.1n+shift} 0
++ {414.9n+shift} 0          {415.1n+shift} {vdd_logic}  {424.9n+shift} {vdd_logic}  {425.1n+shift} 0
++ {434.9n+shift} 0          {435.1n+shift} {vdd_logic}  {444.9n+shift} {vdd_logic}  {445.1n+shift} 0
++ {454.9n+shift} 0          {455.1n+shift} {vdd_logic}  {464.9n+shift} {vdd_logic}  {465.1n+shift} 0
++ {474.9n+shift} 0          {475.1n+shift} {vdd_logic}  {494.9n+shift} {vdd_logic}  {495.1n+shift} 0
++ {514.9n+shift} 0          {515.1n+shift} {vdd_logic}  {544.9n+shift} {vdd_logic}  {545.1n+shift} 0
++ {574.9n+shift} 0          {575.1n+shift} {vdd_logic}  {584.9n+shift} {vdd_logic}  {585.1n+shift} 0
++ {594.9n+shift} 0          {595.1n+shift} {vdd_logic}  {614.9n+shift} {vdd_logic}  {615.1n+shift} 0)
 Rdata  data_s  data  50
 
 * -----------------------------------------------------------------------------
@@ -69,6 +72,7 @@ let cpu_end = `python3 $ROOT/scripts/cpu_seconds.py`
 let cpu_s_per_us = (cpu_end - cpu_start) / 1.55
 
 let failed = 0
+let line_bound = 1e-9
 
 * refresh from reset release
 let first_flip_ns = -1
@@ -90,7 +94,8 @@ else
 end
 
 * lines against data, 8 rising and 8 falling data edges after the last
-* refresh edge at 390.4 ns
+* refresh edge at 390.4 ns; an edge counts only when both lines follow it
+* within line_bound, so a refresh flip during the data is a failure
 let line_delay_ns = 0
 let line_skew_ns = 0
 let edges = 0
@@ -99,10 +104,10 @@ while k <= 8
   let t_data = -1
   let t_p = -1
   let t_n = -1
-  meas tran t_data when v(data)=half td=393n rise=$&k
-  meas tran t_p when v(line_p)=half td=393n rise=$&k
-  meas tran t_n when v(line_n)=half td=393n fall=$&k
-  if t_data > 0 & t_p > t_data & t_n > t_data
+  meas tran t_data when v(data)=half td=391n rise=$&k
+  meas tran t_p when v(line_p)=half td=391n rise=$&k
+  meas tran t_n when v(line_n)=half td=391n fall=$&k
+  if t_data > 0 & t_p > t_data & t_n > t_data & t_p < t_data + line_bound & t_n < t_data + line_bound
     let delay_p = (t_p - t_data) * 1e9
     let delay_n = (t_n - t_data) * 1e9
     let skew = abs(delay_p - delay_n)
@@ -120,10 +125,10 @@ while k <= 8
   let t_data = -1
   let t_p = -1
   let t_n = -1
-  meas tran t_data when v(data)=half td=393n fall=$&k
-  meas tran t_p when v(line_p)=half td=393n fall=$&k
-  meas tran t_n when v(line_n)=half td=393n rise=$&k
-  if t_data > 0 & t_p > t_data & t_n > t_data
+  meas tran t_data when v(data)=half td=391n fall=$&k
+  meas tran t_p when v(line_p)=half td=391n fall=$&k
+  meas tran t_n when v(line_n)=half td=391n rise=$&k
+  if t_data > 0 & t_p > t_data & t_n > t_data & t_p < t_data + line_bound & t_n < t_data + line_bound
     let delay_p = (t_p - t_data) * 1e9
     let delay_n = (t_n - t_data) * 1e9
     let skew = abs(delay_p - delay_n)

@@ -5,7 +5,7 @@
 """Usage:
     measure.py bits DATA INFO          errors, tpd_ns, pwd_ns of a bit stream
     measure.py settle DATA INFO        settle_us of a power-up run
-    measure.py static DATA INFO        wrong_ns and glitches with data_in static
+    measure.py static DATA INFO        wrong_ns, glitches and refresh_gap_ns with data_in static
     measure.py clock_stop DATA INFO    force-high timing after clock_tx stops
     measure.py kick DATA INFO          quiet line's node against its replica
 
@@ -210,13 +210,28 @@ def settle(waves, info):
 
 def static(waves, info):
     """wrong_ns and glitches: how long and how often data_out was wrong from
-    'from' to 'end' while data_in held data_level."""
-    time, data_out, vdd_rx = need(waves, ["time", "data_out", "vdd_rx"], "the waveform")
-    level, start, end = need(info, ["data_level", "from", "end"], "the info file")
+    'from' to 'end' while data_in held data_level. refresh_gap_ns: the longest
+    time on either line between crossings of half of vdd_tx from 'line_from'
+    to 'line_to', whose two ends count as crossings; refresh_edges: the
+    crossings of both lines in that window."""
+    names = ["time", "data_out", "vdd_rx", "tx_p", "tx_n", "vdd_tx"]
+    time, data_out, vdd_rx, tx_p, tx_n, vdd_tx = need(waves, names, "the waveform")
+    keys = ["data_level", "from", "end", "line_from", "line_to"]
+    level, start, end, line_from, line_to = need(info, keys, "the info file")
     if time[-1] < end - 1e-12:
         raise MeasureError("the record ends before the judged window")
+    if not time[0] <= line_from < line_to <= time[-1] + 1e-12:
+        raise MeasureError("line_from and line_to must be in order and inside the record")
     spans = wrong_spans(time, data_out, vdd_rx, level, start, end)
-    return {"wrong_ns": sum(to - since for since, to in spans) * 1e9, "glitches": len(spans)}
+    half = vdd_tx[-1] / 2
+    gap, count = 0.0, 0
+    for line in (tx_p, tx_n):
+        edges = [at for at, _ in crossings(time, line, half, line_from) if line_from <= at <= line_to]
+        bounds = [line_from] + edges + [line_to]
+        gap = max([gap] + [later - earlier for earlier, later in zip(bounds, bounds[1:])])
+        count += len(edges)
+    return {"wrong_ns": sum(to - since for since, to in spans) * 1e9, "glitches": len(spans),
+            "refresh_gap_ns": gap * 1e9, "refresh_edges": count}
 
 
 def clock_stop(waves, info):

@@ -1,6 +1,7 @@
 * powerup.sp  One side's supply ramped with data_in static
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/circuits/logic_events.spice
 
 * conditions
 * ramp_side 0 ramps the transmit side, 1 the receive side, 0 to 2.7 V in 1 us

@@ -1,6 +1,7 @@
 * prbs.sp  127-bit PRBS through the whole channel
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/circuits/logic_events.spice
 .include $ROOT/benches/stimulus.inc
 
 * conditions

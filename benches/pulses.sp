@@ -1,6 +1,7 @@
 * pulses.sp  Single-bit pulses placed across a refresh sequence
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/circuits/logic_events.spice
 .include $ROOT/benches/stimulus.inc
 
 * conditions

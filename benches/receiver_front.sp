@@ -3,10 +3,7 @@ receiver front end, barrier lines into node bias and comparators
 * receiver_front.sp  Node pulse, comparator delay and refresh kick
 * =============================================================================
 
-.include $ROOT/circuits/barrier.spice
-.include $ROOT/circuits/rx_bias.spice
-.include $ROOT/circuits/comparator.spice
-.include $ROOT/circuits/celement.spice
+.include $ROOT/circuits/receiver_core.spice
 .include $ROOT/circuits/rx_monitor.spice
 
 * transmit swings: delays at the smallest, kick and crossing at the largest
@@ -14,13 +11,11 @@ receiver front end, barrier lines into node bias and comparators
 .param swing_high = 3.6
 
 * receive supplies
-* Each block has its own source so that its current can be read. The supplies
-* ramp up from zero to give the latches a clean start.
-Vbias    vdd_bias  0  pwl(0 0 100n {vdd})
-Vcompp   vdd_cp    0  pwl(0 0 100n {vdd})
-Vcompn   vdd_cn    0  pwl(0 0 100n {vdd})
+* The supplies ramp up from zero to give the latches a clean start. Set is
+* held low.
 Vdd      vdd       0  pwl(0 0 100n {vdd})
 Vlogic   vdd_logic 0  pwl(0 0 100n {vdd_logic})
+Vset     set       0  0
 
 * transmit lines
 * 1 ns linear edges, 0.8 ns from 10% to 90%.
@@ -41,34 +36,25 @@ Vtxn     sn  0  pwl(0 {swing_low} 300n {swing_low} 301n 0 340n 0 341n {swing_low
 Rtxp     sp  tx_p  50
 Rtxn     sn  tx_n  50
 
-* barrier and receiver
-Xbarrier tx_p tx_n node_p node_n barrier
-Xbias    node_p node_n replica_p replica_n tap vbias vdd_bias 0 rx_bias
-Xcompp   node_p replica_p out_p out_b_p vbias vdd_cp 0 comparator
-Xcompn   node_n replica_n out_n out_b_n vbias vdd_cn 0 comparator
+* receiver core
+* Only the core's ports reach a probe of the drawn core, so each comparator is
+* read at the output that goes to the monitor. That is the complement for
+* comparator p (out_b_p) and the true output for comparator n (out_n).
+Xcore    tx_p tx_n node_p node_n replica_p replica_n out_b_p out_n set data_out vdd 0 receiver_core
 
 * loads, as in the receiver
-Xcel     out_p out_b_n 0 data_out vdd 0 celement
 Cout     data_out 0 2p
 Xmon     out_b_p out_n mon_p mon_n vdd_logic 0 rx_monitor
-XCW1     out_p     0  cparasitic c=5f
-XCW2     out_b_n   0  cparasitic c=5f
-XCW3     out_b_p   0  cparasitic c=5f
-XCW4     out_n     0  cparasitic c=5f
-XCW5     mon_p     0  cparasitic c=2f
-XCW6     mon_n     0  cparasitic c=2f
-XCW7     node_p    0  cparasitic c=10f
-XCW8     node_n    0  cparasitic c=10f
-XCW9     replica_p 0  cparasitic c=10f
-XCW10    replica_n 0  cparasitic c=10f
+XCW1     mon_p     0  cparasitic c=2f
+XCW2     mon_n     0  cparasitic c=2f
 
 * the step is held under the latch's regeneration time constant
 .tran 10p 900n 0 0.1n
 
 .control
 set num_threads=1
-save v(sp) v(node_p) v(replica_p) v(node_n) v(replica_n) v(out_p) v(out_n) v(vdd)
-+ i(vbias) i(vcompp) i(vcompn)
+save v(sp) v(node_p) v(replica_p) v(node_n) v(replica_n) v(out_b_p) v(out_n) v(vdd)
++ i(vdd)
 run
 
 let half = v(vdd)[length(v(vdd))-1]/2
@@ -87,6 +73,8 @@ print node_pulse_high_mv
 
 * comparator delays at the low swing
 * from the line edge at half swing to each comparator output at half supply
+* Rise and fall name the true output's edge, so comparator p's complement
+* falls where its rise is timed.
 let rise_worst = 0
 let fall_worst = 0
 let late = 0
@@ -94,7 +82,7 @@ foreach edge 350 370
   let t_half = $edge*1e-9 + 0.5e-9
   let t_p = -1
   let t_n = -1
-  meas tran t_p when v(out_p)=$&half cross=1 from=$&t_half
+  meas tran t_p when v(out_b_p)=$&half cross=1 from=$&t_half
   meas tran t_n when v(out_n)=$&half cross=1 from=$&t_half
   if t_p < t_half or t_p > t_half + 8e-9 or t_n < t_half or t_n > t_half + 8e-9
     let late = late + 1
@@ -107,7 +95,7 @@ foreach edge 340 360 420
   let t_half = $edge*1e-9 + 0.5e-9
   let t_p = -1
   let t_n = -1
-  meas tran t_p when v(out_p)=$&half cross=1 from=$&t_half
+  meas tran t_p when v(out_b_p)=$&half cross=1 from=$&t_half
   meas tran t_n when v(out_n)=$&half cross=1 from=$&t_half
   if t_p < t_half or t_p > t_half + 8e-9 or t_n < t_half or t_n > t_half + 8e-9
     let late = late + 1
@@ -140,18 +128,19 @@ let kick_mv = 1000*((kick_q gt kick_r) ? kick_q : kick_r)
 print kick_mv
 
 * output states 8 ns after every edge, and held before the next
+* comparator p's complement is low where its true output is high
 let missed_edges = 0
 foreach t 308 338 358 378 418 608 638 808 828 888
-  let level = -1
-  let t_at = $t*1e-9
-  meas tran level find v(out_p) at=$&t_at
-  let missed_edges = missed_edges + (level lt half)
-end
-foreach t 348 368 428 460 598 648 698 708 748 798 818 838 878
   let level = 9
   let t_at = $t*1e-9
-  meas tran level find v(out_p) at=$&t_at
+  meas tran level find v(out_b_p) at=$&t_at
   let missed_edges = missed_edges + (level gt half)
+end
+foreach t 348 368 428 460 598 648 698 708 748 798 818 838 878
+  let level = -1
+  let t_at = $t*1e-9
+  meas tran level find v(out_b_p) at=$&t_at
+  let missed_edges = missed_edges + (level lt half)
 end
 foreach t 348 368 428 460 598 608 638 648 698 748 798 818 838 878
   let level = -1
@@ -167,20 +156,17 @@ foreach t 308 338 358 378 418 708 738 808 828 888
 end
 print missed_edges
 
-* supply currents
-let bias = 1
-let comp_idle = 1
-let comp_data = 1
-let both = -i(vcompp) - i(vcompn)
-meas tran bias avg i(vbias) from=500n to=590n
-meas tran comp_idle avg both from=500n to=590n
-meas tran comp_data avg both from=340n to=380n
-let bias_ma = -1000*bias
-let comparator_idle_ma = 500*comp_idle
-let comparator_1010_ma = 500*comp_data
-print bias_ma
-print comparator_idle_ma
-print comparator_1010_ma
+* supply current
+* The core has one supply, so node bias, both comparators and the C-element
+* are read together, idle and at 1010.
+let receive_idle = 1
+let receive_data = 1
+meas tran receive_idle avg i(vdd) from=500n to=590n
+meas tran receive_data avg i(vdd) from=340n to=380n
+let receive_idle_ma = -1000*receive_idle
+let receive_1010_ma = -1000*receive_data
+print receive_idle_ma
+print receive_1010_ma
 .endc
 
 .end

@@ -1,27 +1,17 @@
 * supply_current.sp  All four rails with a 100 Mb/s 1010 pattern
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/circuits/logic_cells.spice
 
 * conditions
-.include $ROOT/benches/settled_start.inc
-.param clock_tx_stop = 1  clock_tx_restart = 2
-* 1010 at half the clock rate, edges 5 ns after each clock_tx rising edge
-.param pattern_start = {settled + 5n}
-.param pattern_bits = 80
-.param pattern_end = {pattern_start + pattern_bits*10n}
-* current is averaged over 20 whole clock periods well inside the pattern
+* The logic is kit cells at transistor level here, so that its rails' current
+* is counted; the current is averaged over 20 whole clock periods well inside
+* the pattern.
+.include $ROOT/benches/alternating.inc
 .param average_from = {pattern_start + 200n}
 .param average_to = {average_from + 400n}
-.csparam pattern_start = {pattern_start}
-.csparam pattern_bits = {pattern_bits}
 .csparam average_from = {average_from}
 .csparam average_to = {average_to}
-
-.include $ROOT/benches/channel_rig.inc
-
-* data: 0 before the pattern, then 1010 with 0.2 ns edges
-Vdata      data_src vss_tx pulse(0 {vdd_logic} {pattern_start} 0.2n 0.2n 9.8n 20n {pattern_bits/2})
-Vvss_tx    vss_tx 0 0
 
 .tran 1n {pattern_end + 20n}
 .control

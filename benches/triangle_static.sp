@@ -1,6 +1,7 @@
 * triangle_static.sp  Ground triangle at 20 V/us with data_in static
 
 .include $ROOT/circuits/channel.spice
+.include $ROOT/circuits/logic_events.spice
 
 * conditions
 .param data_level = 1
@@ -15,6 +16,8 @@
 .csparam data_level = {data_level}
 .csparam judge_from = {judge_from}
 .csparam run_end = {run_end}
+.csparam line_from = {ramp_start}
+.csparam line_to = {ramp_start + 2*ramp_half}
 
 .include $ROOT/benches/channel_rig.inc
 
@@ -25,15 +28,20 @@ Vvss_tx    vss_tx 0 pwl(0 0 {ramp_start} 0 {ramp_start + ramp_half} 10 {ramp_sta
 .tran 1n {run_end}
 .control
 set num_threads=1
-save v(data_out) v(vdd_rx)
+save v(data_out) v(vdd_rx) v(xchannel.tx_p) v(xchannel.tx_n) v(vdd_tx) v(vss_tx)
 run
 set wr_singlescale
 set wr_vecnames
 let data_out = v(data_out)
 let vdd_rx = v(vdd_rx)
-wrdata static.dat data_out vdd_rx
+let tx_p = v(xchannel.tx_p) - v(vss_tx)
+let tx_n = v(xchannel.tx_n) - v(vss_tx)
+let vdd_tx = v(vdd_tx) - v(vss_tx)
+wrdata static.dat data_out vdd_rx tx_p tx_n vdd_tx
 echo "data_level $&data_level" > static.info
 echo "from $&judge_from" >> static.info
 echo "end $&run_end" >> static.info
+echo "line_from $&line_from" >> static.info
+echo "line_to $&line_to" >> static.info
 .endc
 .end

@@ -63,7 +63,9 @@ the current design, and where.
        checked by DRC or LVS.
      - moderate
      - A configuration of kind analog for the drawn receiver.
-     - Not built yet (the receiver is not drawn). Listed in signoff/pending.
+     - signoff/receiver.toml: DRC, LVS, a 32-bit pattern through the core
+       alone and two planted faults (findings 17 below). Run in CI,
+       SIGNOFF PASS (run, extracted).
    * - 6
      - The pulse-width budget left out terms that do not cancel between the
        lines.
@@ -290,26 +292,120 @@ named in the last column.
        too small" on a reset port buffer's internal node: every fast_cold
        channel deck at 0.282 µs, 7 of 16 powerup runs and one pulses run.
      - serious
-     - Not fixed yet. The stops read at fast_cold and typical start in
-       flops of the receive watchdog, switched by a monitor edge with no
-       bench breakpoint ahead of it, within one step of 0.29 to 0.42 ns.
-       The settings that end one stop move others, the cheapest tried
-       stopped more runs, and kit buffers on the monitor outputs did not end
-       them. The rows that these runs read stay
-       in signoff/pending with the figures of the runs that finished, all
-       of which meet their rows.
-     - doc/failures.md entries 16, 18 and 19; the CI run of commit bb3d2a2
-       (run, extracted); hand runs of 23 and 24 December 2026 (run,
-       extracted).
+     - The flops run event-driven in Icarus through d_cosim, and every
+       cell in the data path stays at transistor level (finding 21 and
+       section 5). The one stop left under the default chgtol, a comparator
+       latch of the extracted core, ended with chgtol of 1 fC.
+     - doc/failures.md entries 16, 18, 19 and 20; the whole sign-off run of
+       section 5, in which every channel run finished (run, extracted).
    * - 20
      - The whole CI run took 93.5 to 100.3 minutes with the extracted
        core, near its 120-minute limit.
      - serious
-     - Not fixed. The rows need about 140 µs of channel simulation, most
-       of its cost in the logic's kit cells. trtol of 14 with a longest step
-       of 0.5 ns took about a third fewer time points for the same figures,
-       but stopped more runs, so it was not kept. The design-review rows run
-       longest first so that short runs fill the end, and the next whole run
-       took 70.7 minutes.
-     - doc/cost.md, attempts 4 to 6 and section 3; ci_time in
+     - The logic event-driven in every channel deck but supply_current,
+       with xtrtol of 7 (finding 25). Earlier, trtol of 14 with a longest
+       step of 0.5 ns took about a third fewer time points for the same
+       figures but stopped more runs, so it was not kept.
+     - doc/cost.md, attempts 4 to 7 and sections 3 and 4 (run,
+       extracted).
+
+5. Findings of the logic view review
+====================================
+
+The channel decks now run the sequential logic of both sides event-driven
+(circuits/logic_events.spice): the synthesised gate netlists of tx_control and
+rx_watchdog run in Icarus inside ngspice through one d_cosim instance, and
+every cell that data passes through stays at transistor level. The change was
+reviewed by reading, against the specification and the built design, and two
+findings (21 and 22) were checked on small decks before it was built. The
+findings and what covers each are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Finding
+     - Severity
+     - Fix
+     - Covered by (run)
+   * - 21
+     - A second ivlng instance in one deck stops with "This VVP simulation
+       has already run", so one d_cosim instance a side cannot run.
+     - serious
+     - One wrapper module (logic/channel_logic.sv) holds tx_control and
+       rx_watchdog side by side, unconnected, transmit ports first, in one
+       instance at the channel level. The transmitter and receiver netlists
+       expose the crossing nets as ports.
+     - Every channel deck but supply_current runs this view at every corner
+       in the whole sign-off run of attempt 7 (doc/cost.md), every run
+       finished (run, extracted). The Icarus tests run the wrapper with the
+       transmitter's line cells as a third view beside the RTL and the gates
+       (``make logic-test``, ``make logic-reset``, run).
+   * - 22
+     - Bridges read against node 0 see clock_tx high for about 940 ns while
+       vss_tx is lifted by the 20 V/µs triangle, so no refresh leaves the
+       transmitter and the watchdog forces data_out high.
+     - serious
+     - Every bridge reads and drives against its own side's ground (%vd).
+     - triangle_static now also prints refresh_gap_ns, the longest time on
+       either line without an edge during the triangle, against 400 ns
+       (row ``triangle_refresh``), besides ``triangle_static`` and
+       ``ground_ramp``. Attempt 7: 120.0 to 120.1 ns at every corner and
+       both data levels, 0 wrong spans, 0 errors (run, extracted).
+   * - 23
+     - pattern_1010 read the supply_current deck at every corner, so it
+       would have kept the transistor-level logic, and its stops, at every
+       corner.
+     - serious
+     - pattern_1010 has its own deck (benches/pattern_1010.sp) with the
+       event-driven view. supply_current keeps the whole logic as kit cells
+       at typical alone, where its locked row is, because it counts the
+       logic rails' current.
+     - Rows ``pattern_1010`` (four corners) and ``supply_current``
+       (typical) in attempt 7: 0 errors at every corner, and 1.49 mA with 0
+       errors at typical (run, extracted).
+   * - 24
+     - Icarus resolves the races of the edge catchers (clocked by data and
+       by the monitors) and of the abort latches ideally, so a recovery
+       failure against a data edge 3 ns after clock_tx would pass every
+       event-driven row.
+     - moderate
+     - logic_gates (the whole logic as kit cells, data edges 3 ns and 7 ns
+       after clock_tx) runs in CI at slow_cold and fast_cold, and a line
+       edge that does not follow data within 1 ns counts as a failure (row
+       ``logic_gates``). The flow scripts that declare data, monitor_p and
+       monitor_n as clocks are not written yet.
+     - Row ``logic_gates`` in attempt 7: 0 failures in all four runs, line
+       delay 0.30 ns at slow_cold and 0.13 ns at fast_cold (run, kit
+       cells).
+       Static timing of the catchers: not run, the flows are in
        signoff/pending.
+   * - 25
+     - The cost of the new view was not measured: both clocks, the data and
+       every bridge edge add breakpoints that the logic-free front end does
+       not have.
+     - moderate
+     - The first 0.8 µs of the prbs deck were run in both views at typical
+       and fast_cold, eight runs together, counting time points, before any
+       row moved; xtrtol of 7 keeps the step control that XSPICE devices
+       would cut.
+     - doc/cost.md, section 4 (run, extracted), and the whole CI run's wall
+       time there.
+
+A refresh sequence and a forced-high sequence were read in the event-driven
+view, in a hand run of the clock_stop deck at typical (extracted core, the
+setting of channel.toml, 24 December 2026). With data_in at 0, select_p rose
+0.19 ns after clock_tx crossed half its rail (at 400.26 ns), line_p followed
+0.14 ns later, tx_p crossed half supply 0.95 ns after that and monitor_p 2.0 ns
+after tx_p. Each flip lasted 40 ns, the flips alternated between the lines
+every 80 ns, and each line was refreshed every 160 ns. clock_tx stopped at
+452 ns, 8.7 ns after the last monitor edge. force_high rose 0.20 ns after the
+clock_rx edge at 1067.56 ns, 624 ns after that monitor edge, and data_out
+rose 1.2 ns after force_high. After clock_tx restarted at 1652 ns the first
+refresh went out on line n at 1680 ns, its monitor_n fall at 1723.1 ns was
+caught, force_high fell at the second clock_rx edge after it (1747.77 ns) and
+data_out was low again 1.3 ns later. No logic output held an unknown level
+after the supplies were up: in a hand run of the first 300 ns of the prbs deck
+at typical, no output pin of the view sat between 0.2 V and 1.0 V for longer
+than its 50 ps edge.

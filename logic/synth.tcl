@@ -5,12 +5,13 @@
 yosys -import
 
 set top     $::env(TOP)
+set sources $::env(SOURCES)
 set out     $::env(OUT)
 set liberty $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
 # read
 read_liberty -lib $liberty
-read_verilog -sv logic/$top.sv
+read_verilog -sv {*}$sources
 hierarchy -check -top $top
 
 # map

@@ -7,97 +7,28 @@
 module tx_refresh (
     input  logic clock,
     input  logic reset_n,
-    // Interface rule: data changes only 3 ns to 7 ns after a rising edge of
-    // clock, or one 10 ns bit later. Every data edge is then at least 3 ns
-    // from the rising edges at which the flips change, so one sampling stage
-    // is enough and no sample can go metastable.
+    // data changes only 3 ns to 7 ns after a rising edge of clock, or one
+    // 10 ns bit later (tx_control)
     input  logic data,
     output logic line_p,
     output logic line_n
 );
 
-    logic       rise_caught;
-    logic       rise_sample;
-    logic       data_sample;
-    logic       captured;
-    logic [3:0] count;
-    logic [3:0] count_next;
-    logic       flip_p;
-    logic       flip_n;
-    logic       edge_seen;
-    logic       pending;
-    logic       abort_p;
-    logic       abort_n;
-    logic       select_p;
-    logic       select_n;
-    logic       data_inverted;
-    logic       captured_inverted;
+    logic select_p;
+    logic select_n;
+    logic captured;
+    logic data_inverted;
+    logic captured_inverted;
 
     // -------------------------------------------------------------------------
-    // Edge catcher
+    // Control
     // -------------------------------------------------------------------------
-    // A pulse always holds a rising edge and any other activity changes the
-    // sampled level, so catching rising edges alone is enough. A rise that
-    // comes while the catcher is being cleared is lost, but the idle count
-    // restarts on the clock that ends the clearing, which is after it.
+    // The control is a module of its own so that the channel benches can run
+    // it event-driven while the line cells below stay transistors.
 
-    always_ff @(posedge data or negedge reset_n or posedge rise_sample)
-        if (!reset_n)         rise_caught <= 1'b0;
-        else if (rise_sample) rise_caught <= 1'b0;
-        else                  rise_caught <= 1'b1;
-
-    always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n) rise_sample <= 1'b0;
-        else          rise_sample <= rise_caught;
-
-    // Left without reset so that captured follows data while reset is held,
-    // and the first refresh after release already sends the right level.
-    always_ff @(posedge clock) begin
-        data_sample <= data;
-        if (!(flip_p || flip_n)) captured <= data_sample;
-    end
-
-    assign edge_seen = rise_sample | (data_sample ^ captured);
-
-    // An edge stays pending from its catch until the clock at which the flip
-    // that it cancels drops, so it holds off a flip that rises before the
-    // edge is sampled.
-    assign pending = rise_caught | rise_sample | (data ^ captured);
-
-    // -------------------------------------------------------------------------
-    // Sequence
-    // -------------------------------------------------------------------------
-    // count 15 to 8 is the idle count, 7 to 0 one refresh sequence:
-    // flip_p at 7 and 6, flip_n at 3 and 2. Reset leaves it at 0, so the
-    // first sequence starts on the first clock after release.
-
-    always_comb
-        if (edge_seen)        count_next = 4'd15;
-        else if (count == 0)  count_next = 4'd7;
-        else                  count_next = count - 4'd1;
-
-    always_ff @(posedge clock or negedge reset_n)
-        if (!reset_n) begin
-            count  <= 4'd0;
-            flip_p <= 1'b0;
-            flip_n <= 1'b0;
-        end else begin
-            count  <= count_next;
-            flip_p <= count_next[3:1] == 3'b011;
-            flip_n <= count_next[3:1] == 3'b001;
-        end
-
-    // -------------------------------------------------------------------------
-    // Abort latches
-    // -------------------------------------------------------------------------
-
-    (* keep *) sg13g2_dlhrq_1 abort_p_latch (
-        .Q(abort_p), .D(1'b1), .GATE(pending), .RESET_B(flip_p));
-    (* keep *) sg13g2_dlhrq_1 abort_n_latch (
-        .Q(abort_n), .D(1'b1), .GATE(pending), .RESET_B(flip_n));
-
-    assign select_p = flip_p & ~(pending | abort_p);
-    assign select_n = flip_n & ~(pending | abort_n);
+    tx_control control (
+        .clock(clock), .reset_n(reset_n), .data(data),
+        .select_p(select_p), .select_n(select_n), .captured(captured));
 
     // -------------------------------------------------------------------------
     // Line multiplexers

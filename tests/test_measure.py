@@ -138,6 +138,34 @@ def steps(points, end, step=1e-9):
     return time, wave
 
 
+def every(first, spacing, until):
+    """Moments from first, spacing apart, before until."""
+    return [first + index * spacing for index in range(round((until - first) / spacing) + 1)
+            if first + index * spacing < until - 1e-12]
+
+
+def toggles(edges, end, high=3.3):
+    """A line at 0 that changes level at each of edges."""
+    return steps([(0, 0.0)] + [(at, high * ((index + 1) % 2)) for index, at in enumerate(edges)], end)
+
+
+LINE_FROM, LINE_TO, RECORD = 540e-9, 1540e-9, 1.8e-6
+
+
+def refresh_waves(p_edges, n_edges, high=3.3):
+    """data_out right at 1 throughout; tx_p and tx_n change level at their edges."""
+    time, tx_p = toggles(p_edges, RECORD, high)
+    _, tx_n = toggles(n_edges, RECORD, high)
+    return {"time": time, "data_out": [3.3] * len(time), "vdd_rx": [3.3] * len(time),
+            "tx_p": tx_p, "tx_n": tx_n, "vdd_tx": [3.3] * len(time)}
+
+
+def refresh_info(**changes):
+    info = {"data_level": 1, "from": 100e-9, "end": RECORD, "line_from": LINE_FROM, "line_to": LINE_TO}
+    info.update(changes)
+    return info
+
+
 class Static(unittest.TestCase):
 
     def test_settle_after_late_correction(self):
@@ -166,8 +194,12 @@ class Static(unittest.TestCase):
 
     def test_static_counts_each_glitch(self):
         time, out = steps([(0, 3.3), (200e-9, 0.0), (210e-9, 3.3), (500e-9, 0.0), (530e-9, 3.3)], 1e-6)
-        figures = measure.static({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
-                                 {"data_level": 1, "from": 100e-9, "end": 1e-6})
+        _, tx_p = toggles(every(150e-9, 300e-9, 1e-6), 1e-6)
+        _, tx_n = toggles(every(300e-9, 300e-9, 1e-6), 1e-6)
+        figures = measure.static({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time),
+                                  "tx_p": tx_p, "tx_n": tx_n, "vdd_tx": [3.3] * len(time)},
+                                 {"data_level": 1, "from": 100e-9, "end": 1e-6,
+                                  "line_from": 100e-9, "line_to": 1e-6})
         self.assertEqual(figures["glitches"], 2)
         self.assertAlmostEqual(figures["wrong_ns"], 40, delta=1)
 
@@ -190,6 +222,72 @@ class Static(unittest.TestCase):
         with self.assertRaises(measure.MeasureError):
             measure.clock_stop({"time": time, "data_out": out, "vdd_rx": [3.3] * len(time)},
                                {"stop": 1e-6, "restart": 3e-6, "end": 3.5e-6})
+
+
+# -----------------------------------------------------------------------------
+# Refresh during the ground triangle
+# -----------------------------------------------------------------------------
+
+class Refresh(unittest.TestCase):
+
+    def test_refresh_gap_known_answer(self):
+        # p every 360 ns from 600 ns, n every 360 ns from 420 ns: 3 edges of each in 540..1540 ns
+        figures = measure.static(refresh_waves(every(240e-9, 360e-9, RECORD), every(420e-9, 360e-9, RECORD)),
+                                 refresh_info())
+        self.assertAlmostEqual(figures["refresh_gap_ns"], 360, delta=1)
+        self.assertEqual(figures["refresh_edges"], 6)
+        self.assertEqual(figures["glitches"], 0)
+        self.assertEqual(figures["wrong_ns"], 0)
+
+    def test_refresh_gap_p_stops_longest(self):
+        # p stops after 940 ns (600 ns to line_to), n after 1090 ns (450 ns)
+        figures = measure.static(refresh_waves([640e-9, 940e-9], [790e-9, 1090e-9]), refresh_info())
+        self.assertAlmostEqual(figures["refresh_gap_ns"], 600, delta=1)
+        self.assertEqual(figures["refresh_edges"], 4)
+
+    def test_refresh_gap_n_stops_longest(self):
+        figures = measure.static(refresh_waves([790e-9, 1090e-9], [640e-9, 940e-9]), refresh_info())
+        self.assertAlmostEqual(figures["refresh_gap_ns"], 600, delta=1)
+        self.assertEqual(figures["refresh_edges"], 4)
+
+    def test_refresh_line_without_edge_gives_window(self):
+        figures = measure.static(refresh_waves([], every(600e-9, 300e-9, LINE_TO)), refresh_info())
+        self.assertAlmostEqual(figures["refresh_gap_ns"], 1000, delta=1)
+        self.assertEqual(figures["refresh_edges"], 4)
+
+    def test_refresh_threshold_follows_transmit_supply(self):
+        # lines swinging to 1.5 V stay below half of vdd_tx at 3.3 V
+        waves = refresh_waves(every(600e-9, 300e-9, LINE_TO), every(700e-9, 300e-9, LINE_TO), high=1.5)
+        figures = measure.static(waves, refresh_info())
+        self.assertAlmostEqual(figures["refresh_gap_ns"], 1000, delta=1)
+        self.assertEqual(figures["refresh_edges"], 0)
+
+    def test_refresh_edges_outside_window_left_out(self):
+        # p: 300, 500 before the window, 940, 1140, 1340 in it, 1600, 1700 after; 400 ns to the first
+        p_edges = [300e-9, 500e-9, 940e-9, 1140e-9, 1340e-9, 1600e-9, 1700e-9]
+        figures = measure.static(refresh_waves(p_edges, every(600e-9, 300e-9, LINE_TO)), refresh_info())
+        self.assertAlmostEqual(figures["refresh_gap_ns"], 400, delta=1)
+        self.assertEqual(figures["refresh_edges"], 7)
+
+    def test_refresh_missing_line_fails(self):
+        waves = refresh_waves(every(600e-9, 300e-9, LINE_TO), every(700e-9, 300e-9, LINE_TO))
+        del waves["tx_p"]
+        with self.assertRaises(measure.MeasureError):
+            measure.static(waves, refresh_info())
+
+    def test_refresh_missing_line_from_fails(self):
+        info = refresh_info()
+        del info["line_from"]
+        with self.assertRaises(measure.MeasureError):
+            measure.static(refresh_waves([600e-9], [700e-9]), info)
+
+    def test_refresh_window_past_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.static(refresh_waves([600e-9], [700e-9]), refresh_info(line_to=RECORD + 100e-9))
+
+    def test_refresh_window_out_of_order_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.static(refresh_waves([600e-9], [700e-9]), refresh_info(line_from=LINE_TO, line_to=LINE_FROM))
 
 
 # -----------------------------------------------------------------------------

@@ -36,6 +36,40 @@ wire  line_p;
 wire  line_n;
 wire  force_high;
 
+// The flips sit in tx_control, which synthesis flattens into tx_refresh.
+`ifdef WRAPPER
+`define FLIP_P logic_view.transmit.flip_p
+`define FLIP_N logic_view.transmit.flip_n
+`elsif GATE
+`define FLIP_P transmitter.\control.flip_p
+`define FLIP_N transmitter.\control.flip_n
+`else
+`define FLIP_P transmitter.control.flip_p
+`define FLIP_N transmitter.control.flip_n
+`endif
+
+`ifdef WRAPPER
+
+// the channel decks' event-driven view, with the line cells of the transmitter
+wire select_p;
+wire select_n;
+wire captured;
+wire data_inverted;
+wire captured_inverted;
+
+channel_logic logic_view (
+    .clock_tx(clock_tx), .reset_tx_n(reset_tx_n), .data(data),
+    .select_p(select_p), .select_n(select_n), .captured(captured),
+    .clock_rx(clock_rx), .reset_rx_n(reset_rx_n),
+    .monitor_p(monitor_p), .monitor_n(monitor_n), .force_high(force_high));
+
+sg13g2_inv_1  data_invert     (.Y(data_inverted), .A(data));
+sg13g2_inv_1  captured_invert (.Y(captured_inverted), .A(captured));
+sg13g2_mux2_1 line_p_mux      (.X(line_p), .A0(data), .A1(captured_inverted), .S(select_p));
+sg13g2_mux2_1 line_n_mux      (.X(line_n), .A0(data_inverted), .A1(captured), .S(select_n));
+
+`else
+
 tx_refresh transmitter (
     .clock(clock_tx), .reset_n(reset_tx_n), .data(data),
     .line_p(line_p), .line_n(line_n));
@@ -43,6 +77,8 @@ tx_refresh transmitter (
 rx_watchdog watchdog (
     .clock(clock_rx), .reset_n(reset_rx_n),
     .monitor_p(monitor_p), .monitor_n(monitor_n), .force_high(force_high));
+
+`endif
 
 // the comparator outputs as rx_monitor presents them
 always @(line_p) monitor_p <= #(MONITOR_DELAY) line_p;

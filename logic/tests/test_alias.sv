@@ -16,7 +16,7 @@ localparam real    IDLE_AFTER  = 1000.0;
 // live data
 logic check_live = 1'b0;
 
-always @(posedge transmitter.flip_p or posedge transmitter.flip_n)
+always @(posedge `FLIP_P  or posedge `FLIP_N )
     if (check_live) fail("flip raised during live data");
 
 always @(force_high)
@@ -34,7 +34,7 @@ initial begin
         for (integer bit_index = 0; bit_index < BITS; bit_index = bit_index + 1) begin
             if (bit_index * 10.0 == SETTLE) begin
                 check_live = 1'b1;
-                if (transmitter.flip_p !== 1'b0 || transmitter.flip_n !== 1'b0)
+                if (`FLIP_P  !== 1'b0 || `FLIP_N  !== 1'b0)
                     fail("flip still raised after the first data edges");
                 if (force_high !== 1'b0) fail("force_high set after the first data edges");
             end

@@ -26,7 +26,7 @@ task automatic wait_until(input realtime offset);
 endtask
 
 task automatic note_flip;
-    if (transmitter.flip_p === 1'b1 || transmitter.flip_n === 1'b1)
+    if (`FLIP_P  === 1'b1 || `FLIP_N  === 1'b1)
         during_flips = during_flips + 1;
 endtask
 

@@ -73,11 +73,11 @@ initial begin
     data = 1'b1;
     #1000.0;
     fork
-        @(posedge transmitter.flip_p);
+        @(posedge `FLIP_P );
         #(INTERVAL_LIMIT);
     join_any
     disable fork;
-    if (transmitter.flip_p !== 1'b1) begin
+    if (`FLIP_P  !== 1'b1) begin
         $display("no refresh to reset into");
         incomplete = 1'b1;
     end

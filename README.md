@@ -14,7 +14,9 @@ sumcoupler is a capacitive isolation channel for IHP SG13G2. It carries a 100 Mb
                                         comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
 ```
 
-Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice, receiver_core.spice (barrier, rx_bias, both comparators and the C-element with its buffer, the part of the receiver that is drawn), receiver.spice (the core with rx_monitor, rx_watchdog and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys and simulated in every channel bench as the kit's standard cells at transistor level.
+Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice (tx_schmitt, the line inverters and muxes, level shifters and drivers), receiver_core.spice (barrier, rx_bias, both comparators and the C-element with its buffer, the part of the receiver that is drawn), receiver.spice (the core with rx_monitor and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys. tx_refresh holds its control (tx_control) and, at its top, the line cells that data passes through.
+
+The channel netlist takes the sequential logic of both sides (tx_control and rx_watchdog) as one block, channel_logic, of which a deck includes one of two views. In logic_events.spice the synthesised gate netlists run event-driven in Icarus, inside ngspice through one d_cosim instance (logic/channel_logic.sv, compiled by `make logic`). Each input reaches its bridge through a kit buffer, each output leaves through a kit buffer on its side's logic rail, and every bridge reads and drives against its own side's ground. In logic_cells.spice the same netlists are the kit's cells at transistor level. Every channel deck runs the event-driven view, except supply_current, which counts the logic rails' current with the kit cells at typical. No bridge stands in the data path: data_in to data_out is transistors in both views.
 
 ## 2. Interface
 
@@ -35,30 +37,32 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows from two whole `signoff run signoff/channel.toml` runs, each in CI on a clean clone on 23 December 2026 (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The schematic columns come from commit 434db78, where the receiver core was still a schematic with estimated wire loads. The extracted columns come from commit bb3d2a2 (the CI runs of commits c20c3ed and 02d4953, with the same netlists, gave the same figures and the same stopped runs), where every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic as synthesised kit cells at transistor level. In the extracted run, 17 runs stopped with "timestep too small" (doc/failures.md, entry 16): every fast_cold channel deck, 7 of the 16 powerup runs and one pulses run at typical. Their worst figures are over the runs that finished, and those rows are listed in signoff/pending.
+The table below gives the figures of the specification's rows and of the project's own rows at the four corners (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The extracted columns come from the whole `signoff run signoff/channel.toml` of 24 December 2026 recorded as attempt 7 in doc/cost.md, in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. Every run of that sign-off finished. The schematic columns come from the CI run of commit 434db78, before the receiver core was drawn, with the logic as kit cells at transistor level.
 
-| Row | Limit | Schematic, typical | Schematic, worst of four corners | Extracted, typical | Extracted, worst of the runs that finished | Bench |
+| Row | Limit | Schematic, typical | Schematic, worst of four corners | Extracted, typical | Extracted, worst of four corners | Bench |
 |---|---|---|---|---|---|---|
-| PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | prbs |
-| Propagation delay | ≤ 8 ns | 3.46 ns | 5.12 ns (slow_hot) | 4.09 ns | 5.89 ns (slow_hot) | prbs |
-| Pulse-width distortion | ≤ 1 ns | 0.17 ns | 0.32 ns (slow_cold) | 0.17 ns | 0.31 ns (slow_cold) | prbs |
-| Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | ground_ramp |
-| Last wrong output after a supply ramp | ≤ 1 µs | 0.36 µs | 0.49 µs (fast_cold) | 0.36 µs (transmit side ramped, data 0; both runs with data 1 stopped) | 0.36 µs (9 of 16 runs finished) | powerup |
-| Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 65.2 mV (slow_cold, trip_p_rise) | not judged | 68.7 mV (slow_cold, trip_n_rise) | comparator |
-| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.47 mA | typical only | 1.49 mA | typical only | supply_current |
-| Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | supply_current |
+| PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | 0 | 0 | prbs |
+| Propagation delay | ≤ 8 ns | 3.46 ns | 5.12 ns (slow_hot) | 4.08 ns | 5.89 ns (slow_hot) | prbs |
+| Pulse-width distortion | ≤ 1 ns | 0.17 ns | 0.32 ns (slow_cold) | 0.15 ns | 0.31 ns (slow_cold) | prbs |
+| Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | 0 | 0 | ground_ramp |
+| Last wrong output after a supply ramp | ≤ 1 µs | 0.36 µs | 0.49 µs (fast_cold) | 0.36 µs | 0.47 µs (fast_cold, receive side ramped, data 0) | powerup |
+| Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 65.2 mV (slow_cold) | not judged | 68.7 mV (slow_cold, trip_n_rise) | comparator |
+| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.47 mA | typical only | 1.49 mA (logic as kit cells) | typical only | supply_current |
+| Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | 0 | 0 | pattern_1010 |
 | Quiet line's kick, node against replica | ≤ 10 mV | 1.09 mV | 1.23 mV (fast_cold) | 0.92 mV | 1.03 mV (fast_cold) | kick |
 | The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.23 mV (fast_cold) | 0.97 mV | 1.07 mV (slow_hot) | kick |
-| Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | 0 (data_phase 3; 7 stopped) | 0 (5 of 8 runs finished) | pulses |
-| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | 0 spans | 0 spans (7 of 8 runs finished) | triangle_static |
-| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | 0.62 µs | 0.62 µs (typical; fast_cold stopped) | clock_stop |
-| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | 0.10 µs | 0.10 µs (typical; fast_cold stopped) | clock_stop |
-| 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | ground_ramp |
-| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 (fast_cold stopped) | prbs |
+| Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | 0 | 0 | pulses |
+| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | 0 spans | 0 spans | triangle_static |
+| Longest time without a refresh edge on a line during that triangle | ≤ 400 ns | not run | not run | 120.1 ns | 120.1 ns (slow_hot) | triangle_static |
+| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | 0.62 µs | 0.62 µs (typical) | clock_stop |
+| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | 0.10 µs | 0.10 µs (typical) | clock_stop |
+| Whole logic as kit cells, figures not measured | 0 | not run | not run | not judged | 0 (slow_cold and fast_cold, data at 3 and 7 ns) | logic_gates |
+| 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | 0 | 0 | ground_ramp |
+| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | prbs |
 
 The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS).
 
-In the schematic run every run finished. Runs had stopped on "timestep too small" where a latch was regenerating (an edge catcher, a flop or a comparator latch): the Newton iterates of that step ran away to 1e5 to 1e9 V, where the kit's PSP103 model gives NaN, and ngspice retries the step from that NaN for OSDI devices. A charge tolerance of 1 fC, below the charge of a kit cell's internal node, kept the steps short while the logic switched, at about 58% more simulation time, and every schematic run finished (doc/failures.md, entries 12 and 13). With the extracted receiver core the same setting no longer holds every run (entry 16). The stops read on the extraction start in flops of the receive watchdog as a monitor edge arrives, and neither a cheaper setting nor buffered monitor outputs ended them (entries 18 and 19). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved, under the default charge tolerance of 10 fC (schematic): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
+Every "timestep too small" stop of the earlier runs began where a latch regenerated within one time step: the Newton iterates ran away until the kit's PSP103 model gave NaN, from which ngspice retries the step for OSDI devices (doc/failures.md, entries 12, 13 and 16 to 19). Nearly all of them were in the logic's kit flops. With the logic event-driven, one run still stopped on a comparator latch of the extracted core under the default charge tolerance, and a charge tolerance of 1 fC, below the charge of a latch node, ended it (entry 20). The same run at typical in both logic views gives the same figures within the integration error (doc/design_review.rst, section 6). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved (schematic, logic as kit cells): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
 ![PRBS start at typical](doc/plots/prbs_typical.png)
 
@@ -80,7 +84,7 @@ Run the 127-bit PRBS through the whole channel at typical and print errors, tpd 
 
     make prbs
 
-Run the tests (measurement known-answer tests, the generated stimulus check, and the Icarus tests of the logic on its RTL and its synthesised gates):
+Run the tests (measurement known-answer tests, the generated stimulus check, and the Icarus tests of the logic on its RTL, on its synthesised gates and on the channel decks' event-driven view with the line cells):
 
     make test
 
@@ -93,6 +97,10 @@ Run each block's shortest bench where process, passives and supply cross, and th
 
     make crossings
 
+Run prbs, the four powerup runs, clock_stop and pulses at typical in both logic views on the same netlists (outside CI, results in doc/design_review.rst, section 6):
+
+    make -j4 views
+
 `bash .ci/run` builds everything, runs the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
 
 ## 6. Contents
@@ -101,9 +109,9 @@ The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a file, and the transmitter, receiver core, receiver and channel netlists |
-| logic/ | tx_refresh.sv, rx_watchdog.sv, the synthesis script and the Icarus tests |
-| benches/ | ngspice decks, the rig around the channel and the supply ramps and start time that the channel decks share, the generated stimulus, measure.py, blocks.toml for the block benches that no row reads (`make blocks`, outside CI) and crossings.toml for the crossed corners (`make crossings`) |
+| circuits/ | one subcircuit a file, the transmitter, receiver core, receiver and channel netlists, and the two views of the channel's logic (logic_events.spice, logic_cells.spice) |
+| logic/ | tx_refresh.sv with its control tx_control.sv, rx_watchdog.sv, channel_logic.sv (both sides' sequential logic for one d_cosim instance), the synthesis script and the Icarus tests |
+| benches/ | ngspice decks, the rig around the channel, the supply ramps and start time and the 1010 pattern that the channel decks share, the generated stimulus, measure.py, blocks.toml for the block benches that no row reads (`make blocks`, outside CI), crossings.toml for the crossed corners (`make crossings`) and views.toml for the comparison of the logic views (`make views`) |
 | layout/ | receiver_core.py, the KLayout script that draws the receiver core |
 | scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output), layout plot (doc/plots/receiver_core_layout.png, from `make layout-plot`) |
 | signoff/ | channel.toml, receiver.toml, the locked limits and the pending list |

@@ -41,6 +41,7 @@ The whole run simulated 131 µs in 526 minutes of one thread (user time 522 minu
 | 4 | the receiver core drawn: every channel deck simulates its extraction (429 wiring capacitors more), the comparator bench drives the core's own comparators, and signoff/receiver.toml adds DRC, LVS, a 32-bit pattern at four corners and two planted faults (about 30 s) | 93.5 minutes (the whole of `.ci/run`; it failed, on the stops of doc/failures.md entry 16 and on a fault build that raced in the temporary folder) | clean clone with an empty HOME, 23 December 2026, commit bb3d2a2, machine otherwise idle |
 | 5 | each layout run in a temporary folder of its own, the stopped rows pending; the same decks and netlists as attempt 4 | 100.3 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN for the channel, SIGNOFF PASS for the receiver core) | clean clone with an empty HOME, 23 December 2026, commit c20c3ed, machine otherwise idle |
 | 6 | the design-review rows listed longest run first, so that the short kick runs start last; the same decks, netlists and setting as attempt 5, with the same 17 runs stopping at the same instants | 70.7 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN for the channel, SIGNOFF PASS for the receiver core; the channel's rows took 70.3 minutes) | clean clone with an empty HOME, 24 December 2026, commit 02d4953, machine otherwise idle |
+| 7 | the logic event-driven in every channel deck but supply_current (section 4), chgtol of 1 fC with xtrtol of 7, pattern_1010 on its own deck, logic_gates in CI at slow_cold and fast_cold (4 runs), every run finishing | 32.3 minutes (`signoff run signoff/channel.toml` alone, 238 minutes of one thread; every row met, SIGNOFF FAIL only because the pending rows of the stopped runs no longer failed) | working tree, 24 December 2026, machine otherwise idle |
 
 Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. The same runs stopped in both, as the decks are deterministic. ci_time stays in signoff/pending with its figure.
 
@@ -115,3 +116,44 @@ Device evaluation takes 90% of a run's time (110 of 122 s in the run before), an
 ### 3.2 What a whole run needs
 
 The rows of the specification alone need about 91 µs of channel simulation (16 powerup runs of 4 µs, 8 prbs, 8 ground_ramp and one supply_current run), and the rows of the design review about 49 µs more (pulses, triangle_static, clock_stop and pattern_1010 at every corner). At 4.5 to 6 min/µs with eight runs in parallel under the setting before, that is 630 to 840 minutes of one thread, or 80 to 105 minutes on 8 cores before the comparator samples, the receiver core and the logic tests. The 17 runs that stopped early in attempt 5 saved an estimated 180 minutes of one thread, so a run in which all of them finished would have taken about 20 minutes more. The logic's kit cells make about 97% of this cost (a front-end deck without logic costs 0.13 min/µs), and the machine's speed varied by up to 2 times between runs (section 2). The 30 minutes aimed at are out of reach with every row on transistors, and ci_time stays in signoff/pending with its figures.
+
+## 4. The logic event-driven
+
+The channel decks now run the sequential logic of both sides event-driven in Icarus through one d_cosim instance, and keep every cell that data passes through at transistor level (doc/failures.md, entry 20). Before any row moved to that view, the first 0.8 µs of the prbs deck (supply ramps, resets, the first refresh sequences and 360 ns of PRBS) was run by hand at typical and fast_cold in both views, eight runs started together on the 8 cores on 24 December 2026 from the decks that `signoff sim` wrote (extracted receiver core). The event-driven runs ended first, so the two transistor-level runs finished with six other runs on the machine. Time points and iterations come from ngspice's rusage, and min/µs from the deck's own CPU reading (ngspice's process alone).
+
+| View | Setting | Corner | Time points | Rejected | Newton iterations | min/µs |
+|---|---|---|---|---|---|---|
+| kit cells | chgtol 1 fC (the setting before) | typical | 9324 | 2415 | 36750 | 2.51 |
+| kit cells | chgtol 1 fC | fast_cold | 8843 | 1989 | 35575 | 2.40 |
+| event-driven | chgtol 1 fC, trtol cut to 1 | typical | 16981 | 4574 | 57199 | 0.87 |
+| event-driven | chgtol 1 fC, trtol cut to 1 | fast_cold | 17614 | 4929 | 58861 | 0.92 |
+| event-driven | chgtol 1 fC, xtrtol 7 | typical | 7758 | 1766 | 29485 | 0.46 |
+| event-driven | chgtol 1 fC, xtrtol 7 | fast_cold | 7039 | 1296 | 27460 | 0.43 |
+| event-driven | default chgtol, xtrtol 7 | typical | 4452 | 534 | 18274 | 0.29 |
+| event-driven | default chgtol, xtrtol 7 | fast_cold | 4307 | 372 | 17983 | 0.29 |
+
+Without xtrtol, the XSPICE devices cut trtol to 1 and double the time points. With xtrtol of 7 the event-driven view costs about a sixth of the transistor-level one under the same chgtol, with 80 to 83% of its time points, because each time point no longer evaluates the logic's 974 MOS devices. The transistor-level fast_cold run, which had stopped at 0.282 µs on the extracted core, ran to 0.8 µs here, which shows only that the changed netlist moved that stop.
+
+The default chgtol was tried first and stopped one run of 69 (entry 20), so chgtol of 1 fC with xtrtol of 7 is the setting for every deck. The PRBS itself costs more than the prefix: whole prbs runs under the default chgtol cost 0.81 to 0.97 min/µs from the deck's own reading, with 8 runs on the machine.
+
+### 4.1 Attempt 7, each deck
+
+From the sign-off run of attempt 7, 8 runs in parallel, each run's time from its deck file to its log (which includes about 12 s of loading the kit). supply_current and logic_gates simulate the whole logic as kit cells, the other channel decks the event-driven view.
+
+| Deck | Runs | Simulated | Minutes of one thread | min/µs |
+|---|---|---|---|---|
+| powerup | 16 | 64.0 µs | 66.8 | 1.04 (0.90 to 1.12 from the deck's own reading) |
+| comparator (60 samples, longest step 0.1 ns) | 60 | 114 µs | 49.4 | 0.43 |
+| pulses | 8 | 22.2 µs | 24.1 | 1.08 |
+| ground_ramp | 8 | 13.9 µs | 20.2 | 1.45 |
+| prbs (100 and 200 Mb/s) | 8 | 11.4 µs | 18.3 | 1.61 |
+| logic_gates (kit cells) | 4 | 6.2 µs | 15.4 | 2.48 |
+| triangle_static | 8 | 13.9 µs | 15.3 | 1.10 |
+| supply_current (kit cells) | 1 | 1.27 µs | 13.6 | 10.7 |
+| pattern_1010 | 4 | 5.1 µs | 9.6 | 1.89 |
+| clock_stop | 4 | 9.8 µs | 8.3 | 0.85 |
+| kick (no logic) | 8 | 5.4 µs | 1.0 | 0.18 |
+
+The runs took 242 minutes of one thread, so 8 cores can finish them in no less than about 30 minutes, and the run took 32.3. supply_current is the longest single run. signoff starts runs in the order of the rows that read them, and its locked row comes after the 16 powerup runs and the 60 comparator samples, so it started about 20 minutes in and ended last. Under the default chgtol the same event-driven decks cost about half as much (powerup 0.51 to 0.61 min/µs from the deck's own reading, against 0.90 to 1.12), but one run stopped (doc/failures.md, entry 20).
+
+The comparator's samples were a fifth of the whole. Its longest step is now 0.25 ns in place of 0.1 ns, which took its 60 samples from 49 to about 19 minutes of one thread with the same trip distances to 0.05 mV (doc/failures.md, entry 21).

@@ -107,3 +107,15 @@ Every setting of entry 18 that costs less takes longer steps. trtol of 14 alone 
 The stop at 2.56 µs was read with the wrapper of entry 18. The failing step is 0.415 ns long and comes a few ns after a refresh flip, as the monitor edges reach the watchdog, and the first iterate sends the internal nodes of one of the watchdog's count flops to -35 V and 44 V. The runaway again starts at a receive-side event that no bench breakpoint precedes.
 
 The extraction slows the comparator edges and some of the monitor edges (entry 18), so a kit buffer (sg13g2_buf_1) was tried on each monitor output before the watchdog, to give the catchers' clock pins a standard cell's edge. In hand runs of the six stopped powerup decks with the buffers added, 4 of the 6 stopped at other instants (1.87 to 2.44 µs), so the buffers were not kept, as they do not end the stops. The stopped rows stay in signoff/pending with the figures of the runs that finish.
+
+## 20. The stops' end: the logic event-driven
+
+Entries 12 to 19 traced every "timestep too small" stop to a regenerating kit flop of the logic, whose Newton iterates ran away within one step that no bench breakpoint shortened, and no integration setting ended all of them at once (entry 19). The logic's 974 MOS devices also made about 97% of each channel deck's cost. The flops now run event-driven: the synthesised gate netlists of tx_control and rx_watchdog run in Icarus inside ngspice through one d_cosim instance (circuits/logic_events.spice), while every cell that data passes through (the Schmitt input, the line inverters and muxes, the level shifters, drivers, barrier, comparators and C-element) stays at transistor level. xtrtol of 7 keeps the step control that any XSPICE device would otherwise cut to a trtol of 1 (doc/cost.md, section 4).
+
+With the flops gone, the default chgtol of 10 fC was tried first. In `signoff sim` runs of every channel bench at the four corners on 24 December 2026 (extracted receiver core), 68 of the 69 runs finished and met their rows (16 powerup, 8 prbs, 8 ground_ramp, 8 pulses, 8 triangle_static, 4 clock_stop, 4 pattern_1010, 8 kick, supply_current at typical and the 4 logic_gates runs, the last two with the whole logic as kit cells). pulses at typical with data_phase 3 stopped at 2.376 µs, and a hand rerun of its deck stopped at the same instant. In the last accepted time point both comparator latches of the extracted core and the C-element are mid-way through a data edge (comparator n's latch nodes at 1.02 and 1.75 V, its output at 2.43 V), and the next step, 0.42 ns long, fails without naming a node, as in entries 12 and 13. The latch regenerates within a few tens of ps, and at the default chgtol the truncation-error tolerance on a latch node of about 20 fF is about 0.5 V, so nothing shortened the step. The deck finished under each of four changes, run whole by hand with four runs on the machine: chgtol of 1 fC (161 s), chgtol of 3 fC (150 s), a longest step of 0.25 ns (144 s) and of 0.1 ns (212 s). A longest step of 0.25 ns is still about ten regeneration time constants, so it passed by where the steps fell, while chgtol of 1 fC makes truncation-error control follow the latch's charge.
+
+Fix: chgtol of 1 fC for every deck again (channel.toml), now with xtrtol of 7. The cost of that setting is in doc/cost.md, section 4, and the whole sign-off run under it is recorded there and in doc/design_review.rst, section 5.
+
+## 21. Comparator bench step
+
+The comparator bench held its longest step at 0.1 ns, because a longer step could meet a latch as it left its trip point and stall the solver. Its 60 mismatch samples took about 49 minutes of one thread in the sign-off run of attempt 7 (doc/cost.md), a fifth of the whole. Under the charge tolerance of 1 fC of entry 20, the bench was run on 24 December 2026 with no longest step and with 0.25 ns, 60 samples each (`signoff sim signoff/channel.toml comparator`, extracted core). With no longest step one sample (slow_cold, sample 6) stopped with "timestep too small" at 0.874 µs on node_p, as a trip point was left, so the bound is needed. With 0.25 ns every sample finished, and the least trip distances less 3σ moved by at most 0.05 mV from those at 0.1 ns (71.08, 71.16, 68.70 and 69.42 mV against 71.11, 71.19, 68.73 and 69.47 mV at slow_cold), in 19 minutes of one thread against 49 (other runs shared the machine in both). The bench now holds its step at 0.25 ns.
