@@ -11,7 +11,7 @@ The corners of the sign-off move process, passives and supply together. The cros
 | mos_slow_passives_fast | ss | bcs | 3.3 V, 1.2 V | 25 °C |
 | mos_fast_passives_slow | ff | wcs | 3.3 V, 1.2 V | 25 °C |
 
-The logic has no passives, so logic_gates crosses only process and supply (slow_cold and fast_hot_low). The results below come from one `make crossings` run on 24 December 2026, on the extracted receiver core: receiver_front and comparator drive the drawn core (barrier, rx_bias, comparators and C-element) through its ports, and the prbs deck simulates the whole channel with the extracted core and the logic event-driven. transmitter_block and celement_block simulate their schematic blocks, since the transmitter is not drawn and the C-element bench drives the C-element alone, which the drawn core does not expose. logic_gates simulates the whole logic as kit cells, now at both data phases of its row. The prbs crossing runs 100 Mb/s only.
+The logic has no passives, so logic_gates crosses only process and supply (slow_cold and fast_hot_low). The results below come from one `make crossings` run on 24 December 2026, on the extracted receiver core: receiver_front and comparator drive the drawn core (barrier, rx_bias, comparators and C-element) through its ports, and the prbs deck simulates the whole channel with the extracted core and the logic event-driven. transmitter_block and celement_block simulate their schematic blocks, since the transmitter is not drawn and the C-element bench drives the C-element alone, which the drawn core does not expose. logic_gates simulates the whole logic as kit cells, now at both data phases of its row. The prbs crossing runs 100 Mb/s only. The comparator crossing was run again after that bench's longest step went from 0.1 ns to 0.25 ns (doc/failures.md, entry 21), and its figures below are from the second run, within 0.1 mV of the first.
 
 ## 2. Results
 
@@ -26,7 +26,7 @@ Every block worked at every crossed corner, and every prbs run with crossed supp
 | receiver_front | comparator delay, rise / fall (ns) | 2.55 / 2.68 | 1.48 / 1.57 | 1.47 / 1.55 | 2.08 / 2.08 |
 | receiver_front | refresh kick (mV) | 0.35 | 0.31 | 0.34 | 0.33 |
 | receiver_front | missed edges | 0 | 0 | 0 | 0 |
-| comparator | trip distance, nominal, least of four (mV) | 83.4 | 95.2 | 119.3 | 108.7 |
+| comparator | trip distance, nominal, least of four (mV) | 83.4 | 95.1 | 119.2 | 108.6 |
 | celement_block | delay, rise / fall (ns) | 0.98 / 1.08 | 1.08 / 1.16 | 0.93 / 1.02 | 0.72 / 0.80 |
 | celement_block | output with set asserted (V) | 2.7 | 2.7 | 3.3 | 3.3 |
 | logic_gates | refresh period (ns) | 160.0 | 160.0 | not run | not run |
