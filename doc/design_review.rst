@@ -307,7 +307,8 @@ named in the last column.
        with xtrtol of 7 (finding 25). Earlier, trtol of 14 with a longest
        step of 0.5 ns took about a third fewer time points for the same
        figures but stopped more runs, so it was not kept.
-     - doc/cost.md, attempts 4 to 7 and sections 3 and 4 (run,
+     - doc/cost.md, attempts 4 to 8 and sections 3 and 4: the whole of
+       .ci/run on a clean clone of commit 5ac3c2f took 23.3 minutes (run,
        extracted).
 
 5. Findings of the logic view review

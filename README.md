@@ -37,7 +37,7 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows at the four corners (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The extracted columns come from the whole `signoff run signoff/channel.toml` of 24 December 2026 recorded as attempt 7 in doc/cost.md, in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. Every run of that sign-off finished. The schematic columns come from the CI run of commit 434db78, before the receiver core was drawn, with the logic as kit cells at transistor level.
+The table below gives the figures of the specification's rows and of the project's own rows at the four corners (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The extracted columns come from the whole `signoff run signoff/channel.toml` of 24 December 2026 recorded as attempt 7 in doc/cost.md, in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. Every run of that sign-off finished. The CI run of commit 5ac3c2f (attempt 8, clean clone, 23.3 minutes) gave the same figures, except the trip distances, which moved by at most 0.05 mV with the comparator bench's longer step (68.70 mV for the least). The schematic columns come from the CI run of commit 434db78, before the receiver core was drawn, with the logic as kit cells at transistor level.
 
 | Row | Limit | Schematic, typical | Schematic, worst of four corners | Extracted, typical | Extracted, worst of four corners | Bench |
 |---|---|---|---|---|---|---|

@@ -2,9 +2,9 @@
 
 ## 1. Whole-channel runs
 
-Every channel bench simulates the whole channel with the logic as kit standard cells at transistor level, except the kick deck, which has no logic. The kit cells are 974 of the roughly 1100 MOS devices, and each PSP evaluation costs about 6 µs, so the device load takes most of the run time. The tables below give cost in minutes of one thread per simulated microsecond.
+Sections 1 to 3 record the channel decks with the logic as kit standard cells at transistor level, as every channel bench but the logic-free kick deck ran it until attempt 6. Section 4 records the event-driven logic that the channel decks use now. The kit cells are 974 of the roughly 1100 MOS devices, and each PSP evaluation costs about 6 µs, so the device load takes most of the run time. The tables below give cost in minutes of one thread per simulated microsecond.
 
-### 1.1 Before the current settings
+### 1.1 First settings, logic as kit cells
 
 | Run | Corner | Simulated | CPU | min/µs | Conditions |
 |---|---|---|---|---|---|
@@ -14,7 +14,7 @@ Every channel bench simulates the whole channel with the logic as kit standard c
 | first whole `signoff run` of channel.toml | all four | about 153 µs | 430 min | 2.8 | gear, 8 cores, 62 minutes of wall time |
 | logic alone (logic_gates) | slow_cold | 1.55 µs | 2.4 min | 1.6 | kit cells only |
 
-### 1.2 Current settings
+### 1.2 Trapezoidal with KLU, logic as kit cells
 
 The settings are trapezoidal integration, KLU, cshunt of 10 aF and kit buffers on the clock and reset ports (doc/failures.md, entry 12). The figures below are from the whole `signoff run signoff/channel.toml` of 23 December 2026 in the working tree, 8 runs in parallel on 8 cores, each run's time read from its deck and log files. Runs that stopped are left out of the ranges.
 
@@ -42,6 +42,7 @@ The whole run simulated 131 µs in 526 minutes of one thread (user time 522 minu
 | 5 | each layout run in a temporary folder of its own, the stopped rows pending; the same decks and netlists as attempt 4 | 100.3 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN for the channel, SIGNOFF PASS for the receiver core) | clean clone with an empty HOME, 23 December 2026, commit c20c3ed, machine otherwise idle |
 | 6 | the design-review rows listed longest run first, so that the short kick runs start last; the same decks, netlists and setting as attempt 5, with the same 17 runs stopping at the same instants | 70.7 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN for the channel, SIGNOFF PASS for the receiver core; the channel's rows took 70.3 minutes) | clean clone with an empty HOME, 24 December 2026, commit 02d4953, machine otherwise idle |
 | 7 | the logic event-driven in every channel deck but supply_current (section 4), chgtol of 1 fC with xtrtol of 7, pattern_1010 on its own deck, logic_gates in CI at slow_cold and fast_cold (4 runs), every run finishing | 32.3 minutes (`signoff run signoff/channel.toml` alone, 238 minutes of one thread; every row met, SIGNOFF FAIL only because the pending rows of the stopped runs no longer failed) | working tree, 24 December 2026, machine otherwise idle |
+| 8 | the comparator's longest step 0.25 ns in place of 0.1 ns (doc/failures.md, entry 21); the same decks and setting as attempt 7 otherwise | 23.3 minutes (the whole of `.ci/run`, green, SIGNOFF OPEN for the channel with only the model and flow rows open, SIGNOFF PASS for the receiver core; 173 minutes of one thread) | clean clone with an empty HOME, 24 December 2026, commit 5ac3c2f, machine otherwise idle |
 
 Attempt 2 simulates 131 µs against about 153 µs, but it took longer, because each run cost more per simulated µs (4.0 against 2.8 min/µs on average). The cause of that rise was not found: trapezoidal alone measured faster than gear on the same deck, and cshunt cost nothing. The 16 powerup runs of 4 µs are half of the simulated time, and the row's 4 µs window sets their length. The same runs stopped in both, as the decks are deterministic. ci_time stays in signoff/pending with its figure.
 
@@ -115,7 +116,7 @@ Device evaluation takes 90% of a run's time (110 of 122 s in the run before), an
 
 ### 3.2 What a whole run needs
 
-The rows of the specification alone need about 91 µs of channel simulation (16 powerup runs of 4 µs, 8 prbs, 8 ground_ramp and one supply_current run), and the rows of the design review about 49 µs more (pulses, triangle_static, clock_stop and pattern_1010 at every corner). At 4.5 to 6 min/µs with eight runs in parallel under the setting before, that is 630 to 840 minutes of one thread, or 80 to 105 minutes on 8 cores before the comparator samples, the receiver core and the logic tests. The 17 runs that stopped early in attempt 5 saved an estimated 180 minutes of one thread, so a run in which all of them finished would have taken about 20 minutes more. The logic's kit cells make about 97% of this cost (a front-end deck without logic costs 0.13 min/µs), and the machine's speed varied by up to 2 times between runs (section 2). The 30 minutes aimed at are out of reach with every row on transistors, and ci_time stays in signoff/pending with its figures.
+The rows of the specification alone need about 91 µs of channel simulation (16 powerup runs of 4 µs, 8 prbs, 8 ground_ramp and one supply_current run), and the rows of the design review about 49 µs more (pulses, triangle_static, clock_stop and pattern_1010 at every corner). At 4.5 to 6 min/µs with eight runs in parallel under the setting before, that is 630 to 840 minutes of one thread, or 80 to 105 minutes on 8 cores before the comparator samples, the receiver core and the logic tests. The 17 runs that stopped early in attempt 5 saved an estimated 180 minutes of one thread, so a run in which all of them finished would have taken about 20 minutes more. The logic's kit cells make about 97% of this cost (a front-end deck without logic costs 0.13 min/µs), and the machine's speed varied by up to 2 times between runs (section 2). The 30 minutes aimed at were out of reach with the logic as kit cells in every channel deck, which led to the event-driven view of section 4.
 
 ## 4. The logic event-driven
 
@@ -157,3 +158,25 @@ From the sign-off run of attempt 7, 8 runs in parallel, each run's time from its
 The runs took 242 minutes of one thread, so 8 cores can finish them in no less than about 30 minutes, and the run took 32.3. supply_current is the longest single run. signoff starts runs in the order of the rows that read them, and its locked row comes after the 16 powerup runs and the 60 comparator samples, so it started about 20 minutes in and ended last. Under the default chgtol the same event-driven decks cost about half as much (powerup 0.51 to 0.61 min/µs from the deck's own reading, against 0.90 to 1.12), but one run stopped (doc/failures.md, entry 20).
 
 The comparator's samples were a fifth of the whole. Its longest step is now 0.25 ns in place of 0.1 ns, which took its 60 samples from 49 to about 19 minutes of one thread with the same trip distances to 0.05 mV (doc/failures.md, entry 21).
+
+### 4.2 Attempt 8, each deck
+
+From the CI run of attempt 8, measured as in section 4.1. The whole of `.ci/run` took 23.3 minutes, of which `signoff run signoff/channel.toml` took 22.9 (its spec group 1376 s), so the CI time meets the 30 minutes aimed at. Every channel figure was the same as in attempt 7, except the trip distances, which moved by at most 0.05 mV with the comparator's step.
+
+| Deck | Runs | Minutes of one thread |
+|---|---|---|
+| powerup | 16 | 55.5 |
+| ground_ramp | 8 | 19.0 |
+| pulses | 8 | 17.8 |
+| comparator (60 samples, longest step 0.25 ns) | 60 | 17.4 |
+| prbs | 8 | 16.9 |
+| logic_gates (kit cells) | 4 | 11.9 |
+| triangle_static | 8 | 10.5 |
+| supply_current (kit cells) | 1 | 9.9 |
+| pattern_1010 | 4 | 7.1 |
+| clock_stop | 4 | 5.9 |
+| kick (no logic) | 8 | 0.6 |
+
+The runs took 173 minutes of one thread against 242 in attempt 7. The comparator accounts for 32 of the 69 minutes saved. The other decks ran 6 to 31% faster than in attempt 7 with the same netlists and setting, which fits the spread of this machine's speed between runs (section 2) and was not studied further.
+
+ci_time has left signoff/pending with attempt 8.
