@@ -18,11 +18,11 @@ KIT_CELLS = $(STDCELL)/verilog/sg13g2_stdcell.v $(STDCELL)/verilog/sg13g2_udp.v
 
 all: logic layout
 
-test: unit-test scripts-test logic-test logic-reset
+test: unit-test scripts-test logic-test logic-model logic-reset
 	@echo "all test groups passed"
 
 clean:
-	rm -rf build/logic build/stimulus build/layout
+	rm -rf build/logic build/stimulus build/layout build/flow build/model_tests
 
 # -----------------------------------------------------------------------------
 # Channel at typical
@@ -45,6 +45,14 @@ blocks: logic
 	    signoff sim benches/blocks.toml $$bench --corner $(CORNERS) > $$log 2>&1 || { cat $$log; exit 1; }; \
 	    grep "^$$bench " $$log; \
 	done
+
+# comparator input noise at the four corners, a .noise estimate that no row
+# reads, outside CI; the runs stay in build/noise
+noise:
+	@mkdir -p build
+	@signoff sim signoff/channel.toml comparator_noise --corner $(CORNERS) --out build/noise \
+	    > build/noise.log 2>&1 || { cat build/noise.log; exit 1; }
+	@grep "^comparator_noise " build/noise.log
 
 # each block's shortest bench where process, passives and supply cross, and
 # the prbs deck with the two sides' supplies crossed, outside CI
@@ -128,7 +136,7 @@ stimulus-check:
 stimulus:
 	$(PYTHON) scripts/make_stimulus.py benches/stimulus.inc
 
-.PHONY: all test clean prbs blocks crossings views layout layout-plot unit-test scripts-test stimulus-check stimulus
+.PHONY: all test clean prbs blocks noise crossings views layout layout-plot unit-test scripts-test stimulus-check stimulus
 
 # -----------------------------------------------------------------------------
 # Logic
@@ -196,3 +204,93 @@ logic-reset: $(foreach view,$(LOGIC_VIEWS),$(LOGIC_BUILD)/test_reset.$(view).vvp
 	    echo "== reset ($$view)"; \
 	    $(VVP) $(LOGIC_BUILD)/test_reset.$$view.vvp || status=1; \
 	done; exit $$status
+
+# -----------------------------------------------------------------------------
+# Datasheet plots and tables
+# -----------------------------------------------------------------------------
+
+# doc/plots/datasheet_*.png are committed; remade by hand from a finished
+# sign-off run. GROUND_RUN can name a 'signoff sim' of ground_ramp whose
+# bits.dat holds v(vss_tx), where RUN was made before the deck wrote it.
+RUN        ?= build/signoff/channel
+GROUND_RUN ?= $(RUN)
+
+datasheet-plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    { echo "datasheet-plots needs matplotlib: $(PYTHON) -m pip install matplotlib" >&2; exit 1; }
+	$(PYTHON) scripts/plot_datasheet.py $(RUN) doc/plots --ground-run $(GROUND_RUN)
+
+.PHONY: datasheet-plots
+
+# doc/datasheet_tables.rst is committed; remade by hand like the plots.
+# RUN_LABEL names RUN in the tables (for example "the CI run of commit
+# abc1234"), and NOISE_RUN is a 'signoff sim' of comparator_noise at the
+# four corners (make noise).
+RUN_LABEL ?=
+NOISE_RUN ?= build/noise
+
+datasheet-tables:
+	@test -n "$(RUN_LABEL)" || { echo "datasheet-tables needs RUN_LABEL, the name of RUN in the tables" >&2; exit 1; }
+	$(PYTHON) scripts/datasheet_tables.py $(RUN) doc/datasheet_tables.rst --label "$(RUN_LABEL)" --noise-run $(NOISE_RUN)
+
+.PHONY: datasheet-tables
+
+# -----------------------------------------------------------------------------
+# Logic flows
+# -----------------------------------------------------------------------------
+
+FLOW_HOME ?= /opt/orfs/flow
+export FLOW_HOME
+
+.PHONY: flow-tx flow-rx
+
+# the stock OpenROAD flow of each block, its slacks at slow and fast and its
+# violations; everything it writes stays in build/flow
+flow-tx:
+	flow/run.sh tx_refresh
+
+flow-rx:
+	flow/run.sh rx_watchdog
+
+# -----------------------------------------------------------------------------
+# Logic bench around the model
+# -----------------------------------------------------------------------------
+
+MODEL_TEST_BUILD = build/model_tests
+MODEL_TESTS      = channel pulses
+MODEL_SOURCES    = model/channel_model.sv $(RTL)
+
+.PHONY: logic-model logic-bench
+
+$(MODEL_TEST_BUILD)/test_%.vvp: model/tests/test_%.sv model/tests/rig.svh $(MODEL_SOURCES)
+	mkdir -p $(MODEL_TEST_BUILD)
+	$(IVERILOG) -I model/tests -o $@ $< $(MODEL_SOURCES) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
+
+# tx_refresh and rx_watchdog inside the channel model at its defaults, the
+# two testbenches side by side on one core each
+logic-model: $(foreach test,$(MODEL_TESTS),$(MODEL_TEST_BUILD)/test_$(test).vvp)
+	@pids=""; for test in $(MODEL_TESTS); do \
+	    $(VVP) $(MODEL_TEST_BUILD)/test_$$test.vvp > $(MODEL_TEST_BUILD)/test_$$test.log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for test in $(MODEL_TESTS); do \
+	    echo "== $$test (model)"; \
+	    cat $(MODEL_TEST_BUILD)/test_$$test.log; \
+	done; exit $$status
+
+# signoff's logic_bench runs the logic's own tests, then the logic around the
+# model, and fails only when a testbench does not reach its failures line. A
+# failed count exits 0, because signoff reads a non-zero exit as a run
+# without figures, and a planted fault would then not be caught.
+LOGIC_BENCH_RUNS = $(words $(foreach test,$(LOGIC_TESTS),$(LOGIC_VIEWS)) $(MODEL_TESTS))
+
+logic-bench:
+	@mkdir -p $(MODEL_TEST_BUILD)
+	@{ $(MAKE) -s logic-test; $(MAKE) -s logic-model; } > $(MODEL_TEST_BUILD)/logic_bench.log 2>&1; \
+	cat $(MODEL_TEST_BUILD)/logic_bench.log; \
+	runs=$$(grep -c '^failures = [0-9][0-9]*$$' $(MODEL_TEST_BUILD)/logic_bench.log); \
+	if [ "$$runs" -ne $(LOGIC_BENCH_RUNS) ]; then \
+	    echo "logic-bench: $$runs of $(LOGIC_BENCH_RUNS) testbenches reached their failures line" >&2; \
+	    exit 1; \
+	fi

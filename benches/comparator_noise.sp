@@ -38,12 +38,16 @@ XCW6     node_n    0  cparasitic c=10f
 XCW7     replica_p 0  cparasitic c=10f
 XCW8     replica_n 0  cparasitic c=10f
 
+* KLU, which the configuration sets for every deck, has no noise analysis
+.option sparse
+
 * latch states held through the operating point
 * Gmin stepping would settle on the balanced, metastable point, so Newton
 * gets more iterations from the set states first.
 .option itl1=500
-.nodeset v(xcompp.dp)={vdd-0.3} v(xcompp.dm)={vdd-1.0}
-.nodeset v(xcompn.dp)={vdd-0.3} v(xcompn.dm)={vdd-1.0}
+
+.nodeset v(xcompp.dp)={vdd-0.2} v(xcompp.dm)={vdd-1.2}
+.nodeset v(xcompn.dp)={vdd-0.2} v(xcompn.dm)={vdd-1.2}
 
 .control
 set num_threads=1

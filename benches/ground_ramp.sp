@@ -33,7 +33,7 @@ set wr_vecnames
 let data_in = v(data_in) - v(vss_tx)
 let data_out = v(data_out)
 let vdd_rx = v(vdd_rx)
-wrdata bits.dat data_in data_out vdd_rx
+wrdata bits.dat data_in data_out vdd_rx v(vss_tx)
 echo "bit_time $&bit_time" > bits.info
 echo "start $&prbs_start" >> bits.info
 echo "bits 127" >> bits.info

@@ -376,13 +376,20 @@ findings and what covers each are listed below.
      - logic_gates (the whole logic as kit cells, data edges 3 ns and 7 ns
        after clock_tx) runs in CI at slow_cold and fast_cold, and a line
        edge that does not follow data within 1 ns counts as a failure (row
-       ``logic_gates``). The flow scripts that declare data, monitor_p and
-       monitor_n as clocks are not written yet.
+       ``logic_gates``). The flow scripts (flow/) declare data as two
+       related clocks in the 3 ns to 7 ns window of the interface rule, so
+       the samplers' setup and the catchers' recovery and removal are timed
+       on the transmit side. On the receive side the monitors are declared
+       as clocks asynchronous to clock_rx, and each crossing (catcher to
+       sampler, sampler to the catchers' clears) gets a 10 ns bound in
+       place of a setup or recovery check against one phase.
      - Row ``logic_gates`` in attempt 7: 0 failures in all four runs, line
        delay 0.30 ns at slow_cold and 0.13 ns at fast_cold (run, kit
-       cells).
-       Static timing of the catchers: not run, the flows are in
-       signoff/pending.
+       cells). Rows ``flow_tx_*`` and ``flow_rx_*`` in ``signoff sim`` runs
+       of 24 December 2026: worst setup slack 1.34 ns (tx, slow) and 9.08 ns
+       (rx, slow, the reset bound), worst hold slack 0.16 ns (tx, fast) and
+       0.19 ns (rx, fast), 0 violations (run, routed with the flow's
+       extraction).
    * - 25
      - The cost of the new view was not measured: both clocks, the data and
        every bridge edge add breakpoints that the logic-free front end does
@@ -475,3 +482,110 @@ runs with data at 1 stopped in the kit-cell view with "timestep too small"
 on the receive reset buffer's internal node, as in doc/failures.md, entry 16.
 The event-driven view cost 1.0 to 1.4 min/µs and the kit-cell view 5.0 to
 7.6 min/µs from the decks' own readings, with up to 14 runs on the 8 cores.
+
+7. Findings of the model and flow review
+========================================
+
+The channel model, its bench and the two logic flows were read against
+their own runs before their rows were written. Each finding below is a case
+that failed as first built, with its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - No.
+     - Failing case
+     - Fix
+     - Covered by (run)
+   * - 26
+     - The model's comparator delay, counted from the transistors' node
+       crossing the trip point, left the model 0.28 ns fast at typical
+       (6.8%), because the model's linear plate ramp reaches the trip point
+       earlier on the edge than the driver's resistor-set edge.
+     - Each comparator delay is counted from the moment at which the
+       model's own node reaches the trip point (doc/failures.md, entry 23).
+     - Row ``model_tpd``: 0.72% to 1.88% over the four corners in a
+       ``signoff sim`` of 24 December 2026 (model against extracted).
+   * - 27
+     - A 10 V ground triangle at high slew lasts a few ns and falls between
+       data edges, so the model's slew limit could not be found.
+     - The model's triangle lasts 400 ns each way at any slew (entry 24),
+       and the search prints 0 where the model errs with no triangle
+       (entry 25).
+     - Row ``model_ground_slew`` (at least 20 V/µs): 330 V/µs at slow_cold
+       to 850 V/µs at fast_cold (model). The logic bench checks that the
+       model errs at twice its own limit and not at half of it.
+   * - 28
+     - With unequal rise and fall delays, the model's transport delays
+       reordered a line glitch shorter than their difference and left the
+       top plate at the glitch's level.
+     - No stage's edge may overtake the edge before it (channel_model.sv).
+     - logic_bench (run in Icarus).
+   * - 29
+     - A data pulse 0.5 ns after a refresh flip drops makes a 0.5 ns runt
+       on that line in the model, which trips its comparator one way only,
+       and the pulse is lost (3 wrong outputs). This is the case of
+       finding 9.
+     - The interface rule keeps every data edge 3 ns from the clock edges
+       at which the flips move. The logic bench runs the placements
+       outside the rule and prints their wrong outputs apart from its
+       failures.
+     - model/tests/test_pulses.sv: 0 failures in the 120 placements inside
+       the rule, 12 wrong outputs in 4 of the 182 outside it (run in
+       Icarus).
+   * - 30
+     - Declared as a clock from the start, data got its own clock tree of
+       about 150 buffers (2.3 ns to the line multiplexers), and a second
+       clock on one port stopped the tree builder (CTS-0114).
+     - Both data clocks are created once the tree is built.
+     - Rows ``flow_tx_*`` (run, routed).
+   * - 31
+     - The timer took the gates that form ``pending`` for clock gates and
+       reported −6.7 ns of gating hold.
+     - Clock-gate inference is turned off on the cells that feed the
+       latch gates, and the block's SDC is read again before global
+       routing and by each timing session.
+     - Rows ``flow_tx_*`` (run, routed).
+
+8. Planted faults
+=================
+
+Each fault below is a patch that signoff applies to a copy of the project,
+whose first lines say that it is a deliberate test bug. signoff reruns the
+named row at every corner on the copy, and the fault is caught when that row
+goes from pass to fail.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 38 36
+
+   * - Patch
+     - Slip
+     - Caught by
+   * - tests/faults/replica_tied_to_node.patch
+     - Each replica is tied to its node by a via in the drawing.
+     - LVS (signoff/receiver.toml).
+   * - tests/faults/latch_tail_for_preamp.patch
+     - The comparator's latch and preamp tails are exchanged in schematic
+       and drawing alike, so LVS still matches.
+     - Row ``pattern_errors`` (signoff/receiver.toml): 21 errors at every
+       corner.
+   * - tests/faults/driver_resistor_length.patch
+     - The line driver's edge resistor is ten times too long (205 µm for
+       20.5 µm). The model bench takes its parameters from the slower
+       block, and the model's PRBS is received late and wrong.
+     - Row ``model_delay`` (signoff/channel.toml). In a ``signoff sim`` of a
+       patched copy on 24 December 2026, before the fixes of findings 27
+       and 28, the model's tpd was 1290 ns at typical and slow_hot, with 93
+       errors.
+   * - tests/faults/missing_abort.patch
+     - The abort latches are removed, and each line select is its flip
+       gated by pending alone.
+     - Row ``logic_bench`` (signoff/channel.toml), through the RTL view
+       of logic/tests/test_pulses.sv (120 failures in a patched copy). The
+       gate and wrapper views and the bench around the model pass the
+       patched logic. Without the latches the hazard is a select glitch at
+       the clock edge at which pending falls and the flip drops, which
+       Icarus resolves to zero width in those views, and which the latch
+       removes by construction.

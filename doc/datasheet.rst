@@ -1,0 +1,358 @@
+=============================================================================
+datasheet.rst  sumcoupler capacitive isolation channel, IHP SG13G2
+=============================================================================
+
+1. Description
+==============
+
+sumcoupler carries one bitstream at 100 Mb/s between two sides of a chip that
+have separate supplies and grounds. Data is sent differentially on a true and
+a complement line, each through two 150 fF cap_cmim capacitors in series, so
+each line couples 75 fF across the barrier. Each receiving node is held at
+mid-supply by rhigh resistors and compared with a replica node by its own
+hysteretic comparator. A static C-element recombines the two comparators. A
+ground transient between the sides pushes both nodes the same way, the
+C-element inputs then disagree, and the output holds.
+
+Two blocks of logic give the output a defined state. On the transmit side a
+refresh encoder re-sends the current level on each line in turn when data has
+been idle for eight clocks. On the receive side a watchdog forces the output
+high when no edge has reached either comparator for 32 clocks, during reset
+and after power-up until the transmit side is heard.
+
+The block diagram below shows the signal path and the two logic blocks.
+
+::
+
+   TX side (vdd_tx, vdd_logic_tx, vss_tx)          barrier     RX side (vdd_rx, vdd_logic_rx, vss_rx)
+
+   data_in -> tx_schmitt -> tx_refresh -+-> level_shifter -> tx_driver -||-||-> node_p -> comparator -----------+
+              (1.2 V)       (logic, mux)|                                          |  replica_p                 v
+                                        +-> level_shifter -> tx_driver -||-||-> node_n -> comparator (out_b) -> celement -> data_out
+                                                                                   |  replica_n rx_bias         ^ set
+                                          comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
+
+Every analog block is a SPICE subcircuit on the kit's sg13_hv devices, rhigh,
+rppd and cap_cmim. The receiver core (barrier, node bias, both comparators and
+the C-element with its buffer) is drawn and extracted. The logic is
+synthesised to the kit's sg13g2_stdcell library.
+
+2. Pin description
+==================
+
+The channel's pins are listed below. Each analog supply may lie anywhere from
+2.7 V to 3.6 V, independently of the other side, each logic rail is 1.2 V
+±10%, and the junction temperature range is −40 °C to 125 °C.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 8 12 58
+
+   * - Pin
+     - Side
+     - Direction
+     - Description
+   * - vdd_tx, vss_tx
+     - TX
+     - supply
+     - analog supply and ground of the transmit side
+   * - vdd_logic_tx
+     - TX
+     - supply
+     - 1.2 V logic rail of the transmit side
+   * - data_in
+     - TX
+     - input
+     - bitstream, 1.2 V levels, Schmitt input
+   * - clock_tx
+     - TX
+     - input
+     - 50 MHz clock of the refresh encoder
+   * - reset_tx_n
+     - TX
+     - input
+     - reset of the refresh encoder, asserted low
+   * - vdd_rx, vss_rx
+     - RX
+     - supply
+     - analog supply and ground of the receive side
+   * - vdd_logic_rx
+     - RX
+     - supply
+     - 1.2 V logic rail of the receive side
+   * - clock_rx
+     - RX
+     - input
+     - 50 MHz clock of the watchdog, unrelated in phase to clock_tx
+   * - reset_rx_n
+     - RX
+     - input
+     - reset of the watchdog, asserted low
+   * - data_out
+     - RX
+     - output
+     - received bitstream, vdd_rx levels, rated into 2 pF
+
+3. Interface rule
+=================
+
+data_in must change only between 3 ns and 7 ns after a rising edge of
+clock_tx, or one 10 ns bit later. A modulator whose bitstream is synchronous
+to the clock from which clock_tx is divided meets this rule. It keeps every
+data edge at least 3 ns from the clock edges at which the refresh flips rise
+and fall, so the encoder samples data in one stage without metastability.
+
+Each reset must be held until that side's supplies are up and released
+afterwards. While reset_rx_n is low, data_out is forced high. While
+reset_tx_n is low, both lines follow data_in and no refresh is sent. A
+refresh sequence starts on the first clock after reset_tx_n is released.
+
+4. Electrical characteristics
+=============================
+
+The table below holds every row of the specification and of the project,
+with its limit, over the four corners: typical (tt, 3.3 V, 25 °C), slow_hot
+(ss, 2.7 V, 125 °C), slow_cold (ss, 2.7 V, −40 °C) and fast_cold (ff,
+3.6 V, −40 °C), with the kit's worst-case resistor, capacitor and HBT models
+at the slow corners, its best-case ones at fast_cold, and the logic rails at
+1.2 V, 1.08 V and 1.32 V. Every channel deck simulates the whole channel at
+transistor level with the receiver core as extracted by Magic (capacitance
+only) and the rest as schematic with estimated wire loads. The sequential
+logic runs event-driven in Icarus inside ngspice, while every cell that data
+passes through stays at transistor level. Rows marked "model" are figures of
+the channel model (section 6), and the flow rows come from the OpenROAD flow
+of each logic block (section 8).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. electrical-start
+   :end-before: .. electrical-end
+
+5. Timing
+=========
+
+5.1 Propagation
+---------------
+
+The propagation delay tpd runs from data_in crossing 0.6 V to data_out
+crossing half of vdd_rx, and the pulse-width distortion pwd is the largest
+change of delay between the two edges of a pulse, both over the 127-bit PRBS
+at 100 Mb/s. A data edge passes the Schmitt input, the line multiplexer, the
+level shifter and the driver, whose rppd resistor sets the top plate's edge.
+The node pulse crosses the comparator's trip point early on that edge, the
+comparator regenerates, and the C-element follows once both comparators
+agree. The slower of the two comparators sets each output edge.
+
+5.2 Refresh
+-----------
+
+The refresh encoder restarts its idle count on every caught data edge. After
+eight idle clocks it raises flip_p for two clocks, waits two, raises flip_n
+for two clocks and waits two, and repeats this sequence every eight clocks
+while data stays idle. While a flip is raised its line carries the
+complement of the data, so the flipped comparator moves away and back while
+the other holds, and the C-element output does not move. Each comparator is
+thus driven back to its correct state every 160 ns, and the first refresh
+comes 180 ns after the last data edge. The diagram below shows one sequence
+after data falls, with one character for each 5 ns.
+
+::
+
+   clock_tx    _|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|_|~|
+   data_in     ~~~|_________________________________________________________________________
+   count        15  14  13  12  11  10   9   8   7   6   5   4   3   2   1   0   7   6   5
+   flip_p      ____________________________________|~~~~~~~|_______________________________|~~~
+   flip_n      ____________________________________________________|~~~~~~~|_______________
+   line_p      ~~~|________________________________|~~~~~~~|_______________________________|~~~
+   line_n      ___|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~|_______|~~~~~~~~~~~~~~~
+   data_out    ~~~~~~|______________________________________________________________________
+
+A data edge while a flip is raised sets that line's abort latch at once, so
+the flipped line returns to data, which then equals the new level, and the
+edge goes out on both lines. The abort clears when the flip drops. The line
+multiplexer is the kit's mux2, which cannot glitch when its select moves
+with both inputs equal.
+
+5.3 Watchdog
+------------
+
+The watchdog catches every rising node on either line (a rising edge of
+comparator p's output or a falling edge of comparator n's), and restarts a
+five-bit count on each. After 32 clocks (640 ns) without one, it raises
+force_high, which sets the C-element through a level shifter, and data_out
+goes high. force_high is also raised during reset and drops at the first
+caught edge. With the transmit side running, the refresh brings a rising
+node every 80 ns, so the watchdog acts only when the transmit side is
+unpowered, held in reset or without clock_tx.
+
+::
+
+   clock_tx    ~~|_____________________________________________ stopped ______________|~|_|~
+   data_in     ________________________________________________________________________________
+   lines       refresh edges ... | (none)                                              | refresh
+   force_high  ___________________________________________|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~|___
+   data_out    ___________________________________________|~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~|__
+                                 |<---- 32 clocks of clock_rx ---->|                 |<-->|
+                                 last caught edge                  forced high        first
+                                                                                      caught edge
+
+After a supply ramp or a lost edge, data_out is therefore either correct or
+high, and it is correct again within one refresh sequence of the transmit
+side being heard. The powerup and clock_stop rows of section 4 give the
+measured times.
+
+5.4 Receive sampler
+-------------------
+
+Each catcher of the watchdog is clocked by a comparator output, which is
+asynchronous to clock_rx, so the flop that samples it can go metastable. It
+has one clock period less its own clock-to-output delay and the next flop's
+setup time to resolve, which is the setup slack that the flow reports on
+that path at its slow corner (section 8).
+
+6. Channel model
+================
+
+6.1 Equations
+-------------
+
+model/channel_model.sv is a timed, real-number SystemVerilog model of the
+channel for the integrating chip's simulations. It instantiates the
+project's tx_refresh and rx_watchdog, so that refresh and the watchdog are
+the RTL's own, and models the analog path by these equations.
+
+- Each top plate follows its line TX_DELAY_RISE_NS or TX_DELAY_FALL_NS after
+  data_in, as a linear ramp from rail to rail of vdd_tx whose 10% to 90%
+  time is TX_EDGE_NS.
+- Each node, taken against its replica, obeys
+  dv/dt = −v/TAU_NS + DIVIDER · d(v_plate + ground_shift)/dt, where DIVIDER
+  is C_s/(C_s + C_node) and TAU_NS is R·(C_s + C_node). A steady ground slew
+  S thus shifts both nodes by DIVIDER · TAU_NS · S, which is R · C_s · S.
+- Each comparator's output rises once its node passes TRIP_RISE_MV above the
+  replica and falls once it passes TRIP_FALL_MV below, and holds between
+  them. It follows COMPARE_RISE_NS or COMPARE_FALL_NS after the model's node
+  reaches the trip point.
+- The C-element follows the comparators where they agree (comparator p high
+  and comparator n low gives 1) and holds where they disagree, and its
+  buffer adds CELEMENT_RISE_NS or CELEMENT_FALL_NS. force_high from the
+  watchdog sets it after SET_DELAY_NS.
+- vdd_tx scales the line swing, and with it the node pulse. Below
+  VDD_RX_MIN on vdd_rx the comparators and the output are unknown. The logic
+  rails are taken to be up, and each side's reset defines its logic.
+
+Because rise and fall delays are separate parameters at every stage, the
+model gives pulse-width distortion as well as delay. The output holds while
+a ground slew keeps the comparators apart, and errs once the shift passes
+the node pulse less the trip distance.
+
+6.2 Parameters
+--------------
+
+The bench model (benches/model.py) takes the parameters from block runs at
+each corner, through the same corner models and netlists as every other
+bench: the transmitter with its line cells driving the extracted receiver
+core for the delays, edges, node pulse and decay, and the comparator and
+C-element delays; the extracted core with slow ramps on its nodes for the
+trip points; and the level shifter and C-element with 2 pF for the set
+delay. Each comparator delay is counted from the moment at which the
+model's own node reaches the trip point, so that the model repeats the
+block run's isolated edges. The bench then runs the model in Icarus on the
+127-bit PRBS and with ground triangles of rising slew, and runs the first
+40 bits of the PRBS through the whole channel at transistor level. The
+model's largest delay over those 40 bits, against the transistors', is the
+model_tpd row (at most 15%).
+
+.. include:: datasheet_tables.rst
+   :start-after: .. model-start
+   :end-before: .. model-end
+
+The defaults of channel_model.sv are the typical corner's. TRIP_RISE_MV and
+TRIP_FALL_MV are nominal trip distances without mismatch, and VDD_RX_MIN is
+a set value, not a characterised one.
+
+6.3 Use
+-------
+
+The model is compiled with the RTL and the kit's cell Verilog, for example:
+
+::
+
+   iverilog -g2012 -s top -o top.vvp top.sv model/channel_model.sv \
+       logic/tx_control.sv logic/tx_refresh.sv logic/rx_watchdog.sv \
+       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v \
+       $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
+
+A corner is chosen by overriding the parameters of table 6.2 at the
+instance. vdd_tx, vdd_rx and ground_shift are real inputs (volts), which a
+testbench ramps to model power-up and ground transients. The model steps
+its nodes every STEP_NS (10 ps), so a long simulation costs about one
+evaluation of two exponentials per step. model/model_prbs.sv, the bench's
+PRBS testbench, shows the supplies, resets and clocks that the channel
+decks use.
+
+7. Comparator noise
+===================
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so the comparator's noise is an estimate from .noise of the
+preamp in its linear region, with the node at the replica level and the
+latch holding a state. The output noise from 1 kHz to 10 GHz is referred to
+the input through the preamp gain at 1 MHz, with the node network's
+resistors as sources. The table below gives it at each corner.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. noise-start
+   :end-before: .. noise-end
+
+8. Logic
+========
+
+The logic's Icarus tests run on its RTL, on its synthesised gates, on the
+channel decks' event-driven view, and around the channel model (logic_bench).
+The reset test fails on any unknown output after reset. Both blocks go
+through the kit's stock OpenROAD flow with a 50 MHz clock, slow and fast
+corners and a 5% derate, with data and the comparator monitors declared as
+clocks so that the edge catchers and abort latches are timed. The flow rows
+of section 4 give the worst setup and hold slack and the violation count.
+
+9. Typical performance
+======================
+
+The plots below are drawn by scripts/plot_datasheet.py (``make
+datasheet-plots``) from the run named under each. Every one comes from the
+whole channel at transistor level with the receiver core extracted.
+
+.. figure:: plots/datasheet_prbs_typical.png
+
+   127-bit PRBS at 100 Mb/s, typical corner.
+
+.. figure:: plots/datasheet_tpd_pwd.png
+
+   Propagation delay and pulse-width distortion over the corners.
+
+.. figure:: plots/datasheet_powerup.png
+
+   Power-up with the receive side ramped, typical corner.
+
+.. figure:: plots/datasheet_ground_triangle.png
+
+   The PRBS through a 10 V ground triangle at 20 V/µs, typical corner.
+
+.. figure:: plots/datasheet_trip_distances.png
+
+   Trip distances of both comparators, 30 mismatch samples at the slow
+   corners.
+
+10. Layout
+==========
+
+The receiver core measures 112.5 µm by 129.7 µm. The passive array runs
+across the top, with the 2 pF tap capacitor at the centre, and the two
+comparators sit below it, mirrored about the centre line, with the C-element
+between them. Each comparator's input pair, latch pair and load resistors
+are common-centroid rows. The transmit plates (tx_p, tx_n) are labelled on
+TopMetal1 at the top edge. The core passes the kit's DRC deck and LVS
+against circuits/receiver_core.spice (signoff/receiver.toml).
+
+.. figure:: plots/receiver_core_layout.png
+
+   Receiver core layout.

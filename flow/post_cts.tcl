@@ -1,0 +1,10 @@
+# =============================================================================
+# post_cts.tcl  Timing repair once the clock tree is built
+# =============================================================================
+
+source [file join [file dirname [info script]] constraints.tcl]
+estimate_parasitics -placement
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

@@ -2,6 +2,8 @@
 
 sumcoupler is a capacitive isolation channel for IHP SG13G2. It carries a 100 Mb/s bitstream from an isolated modulator to a receiver on another supply and ground. Data is sent differentially on a true and a complement line, each through two 150 fF cap_cmim capacitors in series. Each receiving node has its own hysteretic comparator, referenced to a replica node, and a static C-element recombines the two comparators. A common-mode ground transient pushes both comparators the same way, so the C-element inputs disagree and its output holds. The receiving nodes are biased by rhigh resistors to a mid-supply divider rather than by device leakage, so the high-pass corner follows the kit's R and C. A refresh encoder on the transmit side and a watchdog on the receive side give the output a defined state after power-up or a lost edge.
 
+The datasheet, with the electrical characteristics over the four corners, the timing of refresh and watchdog, the channel model's parameters and the typical performance plots, is doc/datasheet.rst.
+
 ## 1. Block diagram
 
 ```
@@ -60,6 +62,22 @@ The table below gives the figures of the specification's rows and of the project
 | 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | 0 | 0 | ground_ramp |
 | PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | prbs |
 
+The channel model (model/channel_model.sv) and the logic were judged in `signoff sim` runs of 24 December 2026 on the working tree, at the four corners where the row has them. The model's own figures come from Icarus with the parameters that its bench took from block runs at that corner on the extracted core. The doc/datasheet.rst tables give every row at every corner.
+
+| Row | Limit | Typical | Worst of four corners | Bench |
+|---|---|---|---|---|
+| Model delay against the transistors, first 40 PRBS bits | ≤ 15% | 1.88% | 1.88% (typical) | model |
+| Model's propagation delay, 127-bit PRBS | ≤ 8 ns | 4.00 ns | 5.96 ns (slow_hot) | model |
+| Model's pulse-width distortion | ≤ 1 ns | 0.12 ns | 0.26 ns (slow_cold) | model |
+| Model's bit errors | 0 | 0 | 0 | model |
+| Least ground slew at which the model errs | ≥ 20 V/µs | 600 V/µs | 330 V/µs (slow_cold) | model |
+| Logic tests (RTL, gates, event-driven view, around the model) | 0 failures | 0 | no corner | logic_bench |
+| Unknown outputs after reset | 0 | 0 | no corner | logic_reset |
+| tx_refresh: setup and hold slack at slow and fast, violations | ≥ 0 ns, 0 | | setup 1.34 ns, hold 0.16 ns, 0 violations | flow_tx |
+| rx_watchdog: the same | ≥ 0 ns, 0 | | setup 9.08 ns, hold 0.19 ns, 0 violations | flow_rx |
+
+Two faults are planted in the channel's configuration: the line driver's edge resistor ten times too long, which the model_delay row catches, and the abort latches removed, which logic_bench catches (doc/design_review.rst, section 8).
+
 The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS).
 
 Every "timestep too small" stop of the earlier runs began where a latch regenerated within one time step: the Newton iterates ran away until the kit's PSP103 model gave NaN, from which ngspice retries the step for OSDI devices (doc/failures.md, entries 12, 13 and 16 to 19). Nearly all of them were in the logic's kit flops. With the logic event-driven, one run still stopped on a comparator latch of the extracted core under the default charge tolerance, and a charge tolerance of 1 fC, below the charge of a latch node, ended it (entry 20). The same run at typical in both logic views gives the same figures within the integration error (doc/design_review.rst, section 6). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved (schematic, logic as kit cells): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
@@ -78,15 +96,30 @@ Every port is labelled on metal in the top cell: tx_p and tx_n on TopMetal1 at t
 
 ## 5. Set-up
 
-The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with KLayout's Python module, Magic and Netgen (which signoff runs for extraction and LVS), GNU make, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. signoff judges every row over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with KLayout's Python module and PyYAML, Magic and Netgen (which signoff runs for extraction and LVS), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and KLayout, GNU make and GNU time, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. The datasheet's plots need matplotlib, which the project does not otherwise use (`python3 -m pip install matplotlib`). signoff judges every row over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the 127-bit PRBS through the whole channel at typical and print errors, tpd and pwd:
 
     make prbs
 
-Run the tests (measurement known-answer tests, the generated stimulus check, and the Icarus tests of the logic on its RTL, on its synthesised gates and on the channel decks' event-driven view with the line cells):
+Run the tests (known-answer tests of the measurements, the model bench and the datasheet scripts, the generated stimulus check, the Icarus tests of the logic on its RTL, on its synthesised gates and on the channel decks' event-driven view with the line cells, the logic inside the channel model, and the reset test):
 
     make test
+
+Run the channel model's bench at one corner: block runs on the extracted core, the model's parameters, the model on the PRBS and the first 40 bits through the transistors:
+
+    signoff sim signoff/channel.toml model --corner typical
+
+Run the stock OpenROAD flow of each logic block and print its slacks at slow and fast and its violations (everything stays in build/flow):
+
+    make flow-tx
+    make flow-rx
+
+Remake the datasheet's tables and plots from a finished `signoff run signoff/channel.toml` and the comparator noise runs (`make noise`, a .noise estimate at the four corners):
+
+    make noise
+    make datasheet-tables RUN_LABEL="the run's name"
+    make datasheet-plots
 
 Build the receiver core's layout (build/layout/receiver_core.gds, from layout/receiver_core.py with the kit's PCells; KLayout's Python module is needed) and run its sign-off (DRC, LVS, extraction, its own pattern row and two planted faults):
 
@@ -111,9 +144,11 @@ The repository is laid out as follows.
 |---|---|
 | circuits/ | one subcircuit a file, the transmitter, receiver core, receiver and channel netlists, and the two views of the channel's logic (logic_events.spice, logic_cells.spice) |
 | logic/ | tx_refresh.sv with its control tx_control.sv, rx_watchdog.sv, channel_logic.sv (both sides' sequential logic for one d_cosim instance), the synthesis script and the Icarus tests |
-| benches/ | ngspice decks, the rig around the channel, the supply ramps and start time and the 1010 pattern that the channel decks share, the generated stimulus, measure.py, blocks.toml for the block benches that no row reads (`make blocks`, outside CI), crossings.toml for the crossed corners (`make crossings`) and views.toml for the comparison of the logic views (`make views`) |
+| model/ | channel_model.sv, the timed real-number model of the channel, model_prbs.sv, the PRBS testbench of the model bench, and tests/, the logic's self-checking bench around the model |
+| flow/ | the OpenROAD flow of tx_refresh and rx_watchdog: the config and SDC of each, the shared ihp-sg13g2 settings, the timing and routing sessions, run.sh and its report reader |
+| benches/ | ngspice decks, the model bench (model.py and its block decks model_*.sp), the rig around the channel, the supply ramps and start time and the 1010 pattern that the channel decks share, the generated stimulus, measure.py, blocks.toml for the block benches that no row reads (`make blocks`, outside CI), crossings.toml for the crossed corners (`make crossings`) and views.toml for the comparison of the logic views (`make views`) |
 | layout/ | receiver_core.py, the KLayout script that draws the receiver core |
-| scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output), layout plot (doc/plots/receiver_core_layout.png, from `make layout-plot`) |
+| scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output), layout plot (doc/plots/receiver_core_layout.png, from `make layout-plot`), the datasheet's plots (doc/plots/datasheet_*.png, from `make datasheet-plots`) and tables (doc/datasheet_tables.rst, from `make datasheet-tables`) |
 | signoff/ | channel.toml, receiver.toml, the locked limits and the pending list |
-| tests/ | known-answer tests of the measurements with their cases, and the planted faults (tests/faults/) |
-| doc/ | design review table, design failures, simulation cost, crossings, plots |
+| tests/ | known-answer tests of the measurements, the model bench, the flow report reader and the datasheet scripts with their cases, and the planted faults (tests/faults/) |
+| doc/ | datasheet (datasheet.rst with its generated tables), design review, design failures, simulation cost, crossings, plots |

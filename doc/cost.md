@@ -180,3 +180,16 @@ From the CI run of attempt 8, measured as in section 4.1. The whole of `.ci/run`
 The runs took 173 minutes of one thread against 242 in attempt 7. The comparator accounts for 32 of the 69 minutes saved. The other decks ran 6 to 31% faster than in attempt 7 with the same netlists and setting, which fits the spread of this machine's speed between runs (section 2) and was not studied further.
 
 ci_time has left signoff/pending with attempt 8.
+
+## 5. The model bench, the logic bench and the flows
+
+Each new bench was timed on its own before it went into CI, by `signoff sim` in the working tree on 24 December 2026, with other work on the machine.
+
+| Bench | Runs | Wall | One thread |
+|---|---|---|---|
+| model (four block decks, the model in Icarus, the 40-bit channel deck) | 4 corners together | 1.5 min | 5.7 min, about 1.4 min a corner |
+| logic_bench (Icarus, 12 tests and the 2 testbenches around the model) | 1 | 35 s | 52 s |
+| flow_tx (stock flow 47 s, kit DRC 44 s) | 1 | 95 s | 1.7 min |
+| flow_rx (stock flow 42 s, kit DRC 42 s) | 1 | 87 s | 1.5 min |
+
+Of a model run, the 0.87 µs channel deck of 40 PRBS bits is most of the time. The planted fault of the driver's resistor reruns the model at the four corners once more, and the logic fault reruns logic_bench. Together they add about 13 minutes of one thread to the 173 of attempt 8, and the runs at the end of a whole sign-off run, so the whole CI run was expected near 27 minutes.

@@ -119,3 +119,23 @@ Fix: chgtol of 1 fC for every deck again (channel.toml), now with xtrtol of 7. T
 ## 21. Comparator bench step
 
 The comparator bench held its longest step at 0.1 ns, because a longer step could meet a latch as it left its trip point and stall the solver. Its 60 mismatch samples took about 49 minutes of one thread in the sign-off run of attempt 7 (doc/cost.md), a fifth of the whole. Under the charge tolerance of 1 fC of entry 20, the bench was run on 24 December 2026 with no longest step and with 0.25 ns, 60 samples each (`signoff sim signoff/channel.toml comparator`, extracted core). With no longest step one sample (slow_cold, sample 6) stopped with "timestep too small" at 0.874 µs on node_p, as a trip point was left, so the bound is needed. With 0.25 ns every sample finished, and the least trip distances less 3σ moved by at most 0.05 mV from those at 0.1 ns (71.08, 71.16, 68.70 and 69.42 mV against 71.11, 71.19, 68.73 and 69.47 mV at slow_cold), in 19 minutes of one thread against 49 (other runs shared the machine in both). The bench now holds its step at 0.25 ns.
+
+## 22. Channel model: trip points read on too fast a ramp
+
+The model bench's trip deck first ramped each node at 2 mV/ns, four times the comparator bench's rate, to save time. At typical (`signoff sim signoff/channel.toml model`, 24 December 2026, extracted core) it read every trip distance 6.5 mV wide, 120.6 mV against 114.1 mV at 0.5 mV/ns, because near its trip point the latch takes tens of ns to decide and the ramp moves on meanwhile. The deck now ramps at 0.5 mV/ns over ±0.13 V.
+
+## 23. Channel model: comparator delay counted from the wrong moment
+
+The first parameter set counted each comparator delay from the moment at which the transistors' node crossed the trip point. The model's node is a linear ramp into R and C, while the driver's edge is set by a resistor into the barrier, so the model's node reaches the trip point earlier on the edge. The model was 0.28 ns fast at typical (tpd 3.80 ns over the first 40 bits against 4.08 ns, an error of 6.8%). Each comparator delay is now counted from the moment at which the model's own node reaches the trip point, computed from the model's equation, so that the model repeats the block run's isolated edges. The error fell to 1.9% at typical and 0.7% to 1.1% at the other corners.
+
+## 24. Channel model: a ground triangle that missed the data
+
+The model's ground triangle was first the ground_ramp deck's, 10 V up and down. The search for the slew at which the model errs found no error up to 20480 V/µs. At high slew the triangle lasts a few ns, and it fell between data edges of the PRBS. A common-mode shift with no data edge under it only makes the comparators disagree, and the C-element holds, so nothing is wrong until the next edge, by which time the shift has decayed. The model's triangle now lasts 400 ns each way at any slew, so that every slew holds its shift over 40 bits.
+
+## 25. Channel model: a slew limit that read as met
+
+The planted fault of the driver's edge resistor (tests/faults/driver_resistor_length.patch) made the model err at the first slew that the search tried, 20 V/µs, and the search printed that slew, which met the model_ground_slew row (at least 20 V/µs). The search now prints 0 when the model errs with no triangle, and otherwise bisects from 0 when the first slew errs, so a limit below 20 V/µs reads as one.
+
+## 26. Comparator noise estimate
+
+The comparator_noise deck stopped at every corner with "Noise simulation is not (yet) supported with 'option KLU'", since the configuration sets KLU for every deck. It now sets the sparse solver itself. At fast_cold its operating point then settled on the latch's balanced point (latch voltage 7e-11 V), where the preamp gain is not the linear one, so no figure was printed. With the latch's nodesets at 0.2 V and 1.2 V below vdd, in place of 0.3 V and 1.0 V, the latch holds a state at all four corners.
