@@ -151,8 +151,9 @@ for two clocks and waits two, and repeats this sequence every eight clocks
 while data stays idle. While a flip is raised its line carries the
 complement of the data, so the flipped comparator moves away and back while
 the other holds, and the C-element output does not move. Each comparator is
-thus driven back to its correct state every 160 ns, and the first refresh
-comes 180 ns after the last data edge. The diagram below shows one sequence
+thus driven back to its correct state every 160 ns, and the first flip
+rises nine clocks after the clock that samples the last data edge, about
+175 ns after that edge. The diagram below shows one sequence
 after data falls, with one character for each 5 ns.
 
 ::
@@ -204,10 +205,16 @@ measured times.
 -------------------
 
 Each catcher of the watchdog is clocked by a comparator output, which is
-asynchronous to clock_rx, so the flop that samples it can go metastable. It
-has one clock period less its own clock-to-output delay and the next flop's
-setup time to resolve, which is the setup slack that the flow reports on
-that path at its slow corner (section 8).
+asynchronous to clock_rx, so the flop that samples it (sample) can go
+metastable. It has one clock period less its own clock-to-output delay and
+the next flop's setup time to resolve, which is the setup slack of the
+paths from it at the flow's slow corner. In the flow_rx run of the CI run of
+commit a74f5cb, every path into the count and force_high flops had at least
+18.76 ns of setup slack at slow (1.08 V, 125 °C, 5% derate), so the sampler
+has over 18.7 ns to resolve, against a kit flop's regeneration time
+constant of tens of ps. On the transmit side the interface rule keeps data
+edges 3 ns from the sampling clock edge, so the data sampler never goes
+metastable.
 
 6. Channel model
 ================
@@ -318,8 +325,9 @@ of section 4 give the worst setup and hold slack and the violation count.
 ======================
 
 The plots below are drawn by scripts/plot_datasheet.py (``make
-datasheet-plots``) from the run named under each. Every one comes from the
-whole channel at transistor level with the receiver core extracted.
+datasheet-plots``) from the CI run of commit a74f5cb, whose run folder each
+plot names at its foot. Every one comes from the whole channel at transistor
+level with the receiver core extracted and the rest as schematic.
 
 .. figure:: plots/datasheet_prbs_typical.png
 

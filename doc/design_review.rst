@@ -385,8 +385,8 @@ findings and what covers each are listed below.
        place of a setup or recovery check against one phase.
      - Row ``logic_gates`` in attempt 7: 0 failures in all four runs, line
        delay 0.30 ns at slow_cold and 0.13 ns at fast_cold (run, kit
-       cells). Rows ``flow_tx_*`` and ``flow_rx_*`` in ``signoff sim`` runs
-       of 24 December 2026: worst setup slack 1.34 ns (tx, slow) and 9.08 ns
+       cells). Rows ``flow_tx_*`` and ``flow_rx_*`` in the CI run of
+       commit a74f5cb: worst setup slack 1.34 ns (tx, slow) and 9.08 ns
        (rx, slow, the reset bound), worst hold slack 0.16 ns (tx, fast) and
        0.19 ns (rx, fast), 0 violations (run, routed with the flow's
        extraction).
@@ -505,8 +505,8 @@ that failed as first built, with its fix and what covers it.
        earlier on the edge than the driver's resistor-set edge.
      - Each comparator delay is counted from the moment at which the
        model's own node reaches the trip point (doc/failures.md, entry 23).
-     - Row ``model_tpd``: 0.72% to 1.88% over the four corners in a
-       ``signoff sim`` of 24 December 2026 (model against extracted).
+     - Row ``model_tpd``: 0.72% to 1.88% over the four corners in the CI
+       run of commit a74f5cb (model against extracted).
    * - 27
      - A 10 V ground triangle at high slew lasts a few ns and falls between
        data edges, so the model's slew limit could not be found.
@@ -575,15 +575,15 @@ goes from pass to fail.
      - The line driver's edge resistor is ten times too long (205 µm for
        20.5 µm). The model bench takes its parameters from the slower
        block, and the model's PRBS is received late and wrong.
-     - Row ``model_delay`` (signoff/channel.toml). In a ``signoff sim`` of a
-       patched copy on 24 December 2026, before the fixes of findings 27
-       and 28, the model's tpd was 1290 ns at typical and slow_hot, with 93
-       errors.
+     - Row ``model_delay`` (signoff/channel.toml). Caught in the CI run of
+       commit a74f5cb: the model's tpd was 1290 ns at every corner (run,
+       model from the extracted core and the patched schematic driver).
    * - tests/faults/missing_abort.patch
      - The abort latches are removed, and each line select is its flip
        gated by pending alone.
      - Row ``logic_bench`` (signoff/channel.toml), through the RTL view
-       of logic/tests/test_pulses.sv (120 failures in a patched copy). The
+       of logic/tests/test_pulses.sv: caught in the CI run of commit
+       a74f5cb with 120 failures (run, Icarus). The
        gate and wrapper views and the bench around the model pass the
        patched logic. Without the latches the hazard is a select glitch at
        the clock edge at which pending falls and the flip drops, which

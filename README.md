@@ -62,7 +62,7 @@ The table below gives the figures of the specification's rows and of the project
 | 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | 0 | 0 | ground_ramp |
 | PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | prbs |
 
-The channel model (model/channel_model.sv) and the logic were judged in `signoff sim` runs of 24 December 2026 on the working tree, at the four corners where the row has them. The model's own figures come from Icarus with the parameters that its bench took from block runs at that corner on the extracted core. The doc/datasheet.rst tables give every row at every corner.
+The channel model (model/channel_model.sv), the logic and its flows were judged in the CI run of commit a74f5cb (clean clone, 22.7 minutes, SIGNOFF PASS for both configurations), at the four corners where the row has them; `signoff sim` runs of the same day on the working tree gave the same figures. The channel rows in that run repeated the extracted columns above, the least trip distance less 3σ aside (68.7 mV, the others within 0.1 mV). The model's own figures come from Icarus with the parameters that its bench took from block runs at that corner on the extracted core. The doc/datasheet.rst tables give every row at every corner.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The channel model (model/channel_model.sv) and the logic were judged in `signoff
 | tx_refresh: setup and hold slack at slow and fast, violations | ≥ 0 ns, 0 | | setup 1.34 ns, hold 0.16 ns, 0 violations | flow_tx |
 | rx_watchdog: the same | ≥ 0 ns, 0 | | setup 9.08 ns, hold 0.19 ns, 0 violations | flow_rx |
 
-Two faults are planted in the channel's configuration: the line driver's edge resistor ten times too long, which the model_delay row catches, and the abort latches removed, which logic_bench catches (doc/design_review.rst, section 8).
+Two faults are planted in the channel's configuration, and that run caught both: the line driver's edge resistor ten times too long, which the model_delay row catches (the model's tpd 1290 ns at every corner), and the abort latches removed, which logic_bench catches (120 failures, all in the RTL view of the pulses test; doc/design_review.rst, section 8).
 
 The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS).
 

@@ -193,3 +193,7 @@ Each new bench was timed on its own before it went into CI, by `signoff sim` in 
 | flow_rx (stock flow 42 s, kit DRC 42 s) | 1 | 87 s | 1.5 min |
 
 Of a model run, the 0.87 µs channel deck of 40 PRBS bits is most of the time. The planted fault of the driver's resistor reruns the model at the four corners once more, and the logic fault reruns logic_bench. Together they add about 13 minutes of one thread to the 173 of attempt 8, and the runs at the end of a whole sign-off run, so the whole CI run was expected near 27 minutes.
+
+### 5.1 Attempt 9, the CI run of commit a74f5cb
+
+`.ci/run` on a clean clone of commit a74f5cb with an empty HOME (24 December 2026) took 22.7 minutes of wall time and 160 minutes of user time, and both configurations ended in SIGNOFF PASS. In `signoff run signoff/channel.toml`, the spec group took 1212 s and the two faults 92 s. The whole run took less than attempt 8 (23.3 minutes), although it added the model at four corners, the logic bench around the model, both flows and the two faults, which fits the spread of this machine's speed between runs (section 2). The runs of each deck were not read one by one for this attempt.

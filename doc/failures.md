@@ -139,3 +139,15 @@ The planted fault of the driver's edge resistor (tests/faults/driver_resistor_le
 ## 26. Comparator noise estimate
 
 The comparator_noise deck stopped at every corner with "Noise simulation is not (yet) supported with 'option KLU'", since the configuration sets KLU for every deck. It now sets the sparse solver itself. At fast_cold its operating point then settled on the latch's balanced point (latch voltage 7e-11 V), where the preamp gain is not the linear one, so no figure was printed. With the latch's nodesets at 0.2 V and 1.2 V below vdd, in place of 0.3 V and 1.0 V, the latch holds a state at all four corners.
+
+## 27. Channel model: a glitch reordered by unequal delays
+
+Each stage of the model first delayed its edges by a transport delay chosen by the edge's direction. With rise and fall delays 0.05 ns apart, a line glitch of zero width (1 to 0 to 1, from the logic with its abort latches removed) reached the top plate in the wrong order, and the plate stayed at 0 V while the line was at 1 (found by the logic bench around the model). No stage's edge may now overtake the edge before it, so such a glitch is swallowed.
+
+## 28. Logic flows: data as a clock before the tree
+
+With data declared as a clock from the start of the flow, the tree builder gave data its own clock tree of about 150 delay buffers (2.3 ns from the port to the line multiplexers), and timing repair then removed most of them again. A second clock on one port also stopped the tree builder (CTS-0114). Both data clocks are now created once the tree is built.
+
+## 29. Logic flows: gates taken for clock gates
+
+The timer took the gates that form pending, which open the abort latches, for clock gates, and reported −6.7 ns of clock-gating hold on the synthesised netlist. Clock-gate inference is now turned off on the cells that feed the latch gates. The SDC that the flow writes drops that setting, so the block's own SDC is read again before global routing and by each timing session.
