@@ -322,18 +322,18 @@ def run_model(folder, name, slew=0.0):
     return data, int(unknown)
 
 
-def bits_figures(data, bits, info_path):
+def bits_figures(waves, bits):
+    """errors, tpd_ns and pwd_ns of the first bits of a model_prbs.sv record,
+    whose PRBS starts at 445 ns."""
     info = {"bit_time": 10e-9, "start": 445e-9, "bits": bits, "input_threshold": 0.6}
-    info_path.write_text("".join(f"{key} {value}\n" for key, value in info.items()))
-    figures, _ = measure.bit_stream(read_waves(data), read_info(info_path))
-    return figures
+    return measure.bit_stream(waves, info)[0]
 
 
 def errs_at(folder, slew):
     """Whether the model's PRBS errs during a ground triangle of 400 ns halves
     (model_prbs.sv) at this slew."""
     data, unknown = run_model(folder, "model_ground", slew)
-    return unknown > 0 or bits_figures(data, PRBS_BITS, folder / "model_ground.info")["errors"] > 0
+    return unknown > 0 or bits_figures(read_waves(data), PRBS_BITS)["errors"] > 0
 
 
 def erring_slew(errs, errs_without):
@@ -387,8 +387,9 @@ def main():
         # the model on the PRBS
         compile_model(parameters, vdd, folder)
         data, unknown = run_model(folder, "model_prbs")
-        whole = bits_figures(data, PRBS_BITS, folder / "model_prbs.info")
-        window = bits_figures(data, REFERENCE_BITS, folder / "model_window.info")
+        waves = read_waves(data)
+        whole = bits_figures(waves, PRBS_BITS)
+        window = bits_figures(waves, REFERENCE_BITS)
         slew = erring_slew(lambda slew: errs_at(folder, slew), unknown > 0 or whole["errors"] > 0)
 
         # the transistors on the first bits
