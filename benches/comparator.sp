@@ -7,6 +7,7 @@ comparator trip points, receiver with quasi-static node ramps
 .include $ROOT/circuits/rx_monitor.spice
 
 .param span = 0.2
+.param cm_offset = 0
 
 * supplies
 * Supplies ramp up from zero, because the operating point of both latches and
@@ -14,12 +15,21 @@ comparator trip points, receiver with quasi-static node ramps
 Vdd      vdd       0  pwl(0 0 100n {vdd})
 Vlogic   vdd_logic 0  pwl(0 0 100n {vdd_logic})
 
+* common mode
+* Both replicas are held at the tap plus cm_offset, which spans the input range
+* that a ground ramp and the tap's own move take the comparators through. The
+* offset comes in with the supply, so no input is driven below ground.
+Bcommon  common    0  v = v(tap) + {cm_offset}*v(vdd)/{vdd}
+Rcommp   common    replica_p  50
+Rcommn   common    replica_n  50
+
 * node ramps
-* The nodes move in opposite directions about mid-supply, so that the
-* charge that each pushes into the tap cancels and the replicas stay put.
-* 0.5 mV/ns keeps the delay error of a trip point under 1 mV.
-Vrampp   rampp     0  pwl(0 {vdd/2-span} 300n {vdd/2-span} 1100n {vdd/2+span} 1900n {vdd/2-span})
-Vrampn   rampn     0  pwl(0 {vdd/2+span} 300n {vdd/2+span} 1100n {vdd/2-span} 1900n {vdd/2+span})
+* Each node ramps about its replica. The nodes move in opposite directions,
+* so that the charge that each pushes into the tap cancels. 0.5 mV/ns keeps
+* the delay error of a trip point under 1 mV.
+Vramp    ramp      0  pwl(0 {-span} 300n {-span} 1100n {span} 1900n {-span})
+Brampp   rampp     0  v = v(common) + v(ramp)
+Brampn   rampn     0  v = v(common) - v(ramp)
 Rrampp   rampp     node_p  50
 Rrampn   rampn     node_n  50
 
@@ -28,7 +38,7 @@ Rrampn   rampn     node_n  50
 * plates sit at ground, and set is low. Comparator p's output is read at its
 * complement, the core's monitor port, because only ports reach a probe of the
 * drawn core.
-Xcore    0 0 node_p node_n replica_p replica_n out_b_p out_n 0 data_out vdd 0 receiver_core
+Xcore    0 0 0 node_p node_n replica_p replica_n tap out_b_p out_n 0 data_out vdd 0 receiver_core
 
 * loads, as in the receiver
 Cout     data_out 0 2p

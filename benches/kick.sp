@@ -65,7 +65,7 @@ XCW4       tx_n    vss_tx  cparasitic c=10f
 * monitor outputs carry the watchdog's edge-catcher clock pins as wire.
 Vforce     force_high vss_rx 0
 Xshift_f   force_high force_high_hv force_high_b vdd_logic_rx vdd_rx vss_rx level_shifter
-Xcore      tx_p tx_n node_p node_n replica_p replica_n compare_pb compare_n
+Xcore      tx_p tx_n vss_tx node_p node_n replica_p replica_n tap compare_pb compare_n
 +          force_high_hv data_out vdd_rx vss_rx receiver_core
 Xmonitor   compare_pb compare_n monitor_p monitor_n vdd_logic_rx vss_rx rx_monitor
 XCW5       monitor_p vss_rx cparasitic c=10f

@@ -40,7 +40,7 @@ Rtxn     sn  tx_n  50
 * Only the core's ports reach a probe of the drawn core, so each comparator is
 * read at the output that goes to the monitor. That is the complement for
 * comparator p (out_b_p) and the true output for comparator n (out_n).
-Xcore    tx_p tx_n node_p node_n replica_p replica_n out_b_p out_n set data_out vdd 0 receiver_core
+Xcore    tx_p tx_n 0 node_p node_n replica_p replica_n tap out_b_p out_n set data_out vdd 0 receiver_core
 
 * loads, as in the receiver
 Cout     data_out 0 2p

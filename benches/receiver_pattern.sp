@@ -33,7 +33,7 @@ XRp      line_p tx_p 0 rppd w=1u l=20.5u b=0
 XRn      line_n tx_n 0 rppd w=1u l=20.5u b=0
 
 * receiver core with its loads
-Xcore    tx_p tx_n node_p node_n replica_p replica_n monitor_p monitor_n 0 data_out vdd 0 receiver_core
+Xcore    tx_p tx_n 0 node_p node_n replica_p replica_n tap monitor_p monitor_n 0 data_out vdd 0 receiver_core
 Cmon_p   monitor_p 0 10f
 Cmon_n   monitor_n 0 10f
 Cout     data_out  0 2p

@@ -14,7 +14,7 @@
 * The barrier is part of the receiver core, so tx_p and tx_n cross the isolation.
 Xtransmitter data_in data select_p select_n captured tx_p tx_n
 +            vdd_tx vdd_logic_tx vss_tx                                  transmitter
-Xreceiver    tx_p tx_n monitor_p monitor_n force_high data_out
+Xreceiver    tx_p tx_n vss_tx monitor_p monitor_n force_high data_out
 +            vdd_rx vdd_logic_rx vss_rx                                  receiver
 Xlogic       clock_tx reset_tx_n data select_p select_n captured
 +            clock_rx reset_rx_n monitor_p monitor_n force_high

@@ -8,10 +8,10 @@
 
 * The watchdog is outside, in the channel's logic view, so monitor_p,
 * monitor_n and force_high are ports.
-.subckt receiver tx_p tx_n monitor_p monitor_n force_high data_out vdd vdd_logic vss
+.subckt receiver tx_p tx_n tx_ground monitor_p monitor_n force_high data_out vdd vdd_logic vss
 
 * barrier, bias, comparators and C-element
-Xcore      tx_p tx_n node_p node_n replica_p replica_n compare_pb compare_n
+Xcore      tx_p tx_n tx_ground node_p node_n replica_p replica_n tap compare_pb compare_n
 +          force_high_hv data_out vdd vss                                receiver_core
 
 * comparator outputs to the logic rail, force_high to the analog supply

@@ -8,12 +8,14 @@
 .include celement.spice
 
 * The receiving nodes and replicas are ports, so that a bench can drive the
-* comparators directly with ramps that the barrier would block.
-.subckt receiver_core tx_p tx_n node_p node_n replica_p replica_n
+* comparators directly with ramps that the barrier would block. The tap is a
+* port so that a bench can read it. tx_ground is the transmit side's ground,
+* the far plate of both replica barriers.
+.subckt receiver_core tx_p tx_n tx_ground node_p node_n replica_p replica_n tap
 + monitor_in_p monitor_in_n set data_out vdd vss
 
 * barrier and node bias
-Xbarrier   tx_p tx_n node_p node_n                                   barrier
+Xbarrier   tx_p tx_n tx_ground node_p node_n replica_p replica_n     barrier
 Xbias      node_p node_n replica_p replica_n tap vbias vdd vss       rx_bias
 
 * one comparator per line, each against its own replica

@@ -2,19 +2,27 @@
 * rx_bias.spice  Receiving node bias, replicas and comparator tail bias
 * =============================================================================
 
+.include tap_buffer.spice
+
 .subckt rx_bias node_p node_n replica_p replica_n tap vbias vdd vss
 
-* mid-supply divider
-XRD1  vdd        tap        vss  rhigh    w=1u    l=27.5u b=0        ; 41 kohm, 40 uA at 3.3 V
-XRD2  tap        vss        vss  rhigh    w=1u    l=27.5u b=0
-XCT   tap        vss        cap_cmim      w=36.5u l=36.5u            ; 2 pF holds the tap through a refresh edge
+* reference divider
+* The reference sits at 0.6 vdd, so the comparators' NMOS pairs keep 0.3 V above
+* their floor when the nodes swing 0.3 V below the tap on a falling ground ramp.
+XRD1  vdd        ref        vss  rhigh    w=1u    l=22u   b=0        ; 41 kohm with XRD2, 40 uA at 3.3 V
+XRD2  ref        vss        vss  rhigh    w=1u    l=33u   b=0
+XCR   ref        vss        cap_cmim      w=18u   l=18u              ; 0.5 pF, 10 ns against the divider
+
+* tap buffer
+Xbuffer ref      tap        tap   vbias vdd vss tap_buffer
+XCT   tap        vss        cap_cmim      w=36.5u l=36.5u            ; 2 pF takes a refresh edge before the buffer answers
 
 * line resistors
 * node and replica resistors are one size so that both follow the tap alike
-XRLP  tap        node_p     vss  rhigh    w=2u    l=13.9u b=0        ; 10 kohm, tau 2.5 ns with the node
-XRLN  tap        node_n     vss  rhigh    w=2u    l=13.9u b=0
-XRRP  tap        replica_p  vss  rhigh    w=2u    l=13.9u b=0
-XRRN  tap        replica_n  vss  rhigh    w=2u    l=13.9u b=0
+XRLP  tap        node_p     vss  rhigh    w=2u    l=6.95u b=0        ; 5 kohm, tau 1.3 ns with the node
+XRLN  tap        node_n     vss  rhigh    w=2u    l=6.95u b=0
+XRRP  tap        replica_p  vss  rhigh    w=2u    l=6.95u b=0
+XRRN  tap        replica_n  vss  rhigh    w=2u    l=6.95u b=0
 
 * node shunts
 XCNP  node_p     vss        cap_cmim      w=9.95u l=9.95u            ; 150 fF, same cell as the barrier
@@ -23,12 +31,6 @@ XCNN  node_n     vss        cap_cmim      w=9.95u l=9.95u
 * replica shunts
 XCRP  replica_p  vss        cap_cmim      w=9.95u l=9.95u
 XCRN  replica_n  vss        cap_cmim      w=9.95u l=9.95u
-
-* barrier stand-ins
-* one cap_cmim of the barrier's 75 fF, because a series pair leaves a floating
-* plate that stalls the timestep in slow ramps
-XCBP  replica_p  vss        cap_cmim      w=7.02u l=7.02u
-XCBN  replica_n  vss        cap_cmim      w=7.02u l=7.02u
 
 * tail bias
 XRB   vdd        vbias      vss  rhigh    w=1u    l=39.5u b=0        ; 59 kohm, 40 uA at 3.3 V

@@ -99,7 +99,6 @@ def write(cell, path_name):
 
 # capacitor array
 CAP            = 9.95          # barrier, node and replica shunt
-CAP_STANDIN    = 7.02          # barrier stand-in on the replica
 CAP_TAP        = 36.5
 PLATE          = 0.6           # Metal5 beyond MIM (MIM.c)
 INSET          = 0.565         # TopMetal1 inside MIM for the 9.95 um cell
@@ -115,13 +114,14 @@ WIDTH          = 2 * CENTRE
 ROW_LOW        = 27.1
 ROW_MID        = ROW_LOW + PITCH
 ROW_TOP        = ROW_MID + PITCH
-TOP            = 65.0
+TX_GROUND_Y    = 65.5          # Metal5 bar joining both replica barriers
+TOP            = 67.0
 
 # resistor array
 RES_W          = 2.0
-RES_L          = 13.9
+RES_L          = 6.95
 RES_PITCH      = 3.0
-RES_BOTTOM     = 5.5
+RES_BOTTOM     = 12.45
 RES_TOP        = RES_BOTTOM + RES_L
 ARRAY_CENTRE   = (COLUMN_REPLICA + COLUMN_NODE) / 2
 RES_REPLICA    = ARRAY_CENTRE - RES_PITCH / 2
@@ -226,34 +226,36 @@ def draw_ties(cell):
 
 def draw_line(cell, side):
     cap = device("cmim", w="9.95u", l="9.95u")
-    standin = device("cmim", w="7.02u", l="7.02u")
-    resistor = device("rhigh", w="2u", l="13.9u", b="0")
+    resistor = device("rhigh", w="2u", l="6.95u", b="0")
     left_replica = COLUMN_REPLICA - CAP / 2
     left_node = COLUMN_NODE - CAP / 2
 
-    # capacitors, node column inside, replica column outside
+    # capacitors, node column inside, replica column outside, drawn alike
     side_place(cell, cap, side, left_node, ROW_TOP)                                   # XC1P
     side_place(cell, cap, side, left_node, ROW_MID)                                   # XC2P
     side_place(cell, cap, side, left_node, ROW_LOW)                                   # XCNP
-    side_place(cell, standin, side, COLUMN_REPLICA - CAP_STANDIN / 2, ROW_MID)        # XCBP
+    side_place(cell, cap, side, left_replica, ROW_TOP)                                # XC1RP
+    side_place(cell, cap, side, left_replica, ROW_MID)                                # XC2RP
     side_place(cell, cap, side, left_replica, ROW_LOW)                                # XCRP
 
-    # Metal5 plates: mid joins XC1P and XC2P, vss joins the rest to XCT
+    # Metal5 plates: each column's middle node joins its upper pair, vss its lowest cap
+    for left in (left_node, left_replica):
+        side_box(cell, "Metal5", side, left - PLATE, ROW_MID + CAP + PLATE,
+                 left + CAP + PLATE, ROW_TOP - PLATE)
     plate_left_node = left_node - PLATE
     plate_right_node = left_node + CAP + PLATE
-    side_box(cell, "Metal5", side, plate_left_node, ROW_MID + CAP + PLATE,
-             plate_right_node, ROW_TOP - PLATE)
+    plate_left_replica = left_replica - PLATE
     side_box(cell, "Metal5", side, left_replica + CAP + PLATE, ROW_LOW - PLATE,
              plate_left_node, ROW_LOW + CAP + PLATE)
     side_box(cell, "Metal5", side, plate_right_node, ROW_LOW - PLATE,
              TAP_LEFT - PLATE, ROW_LOW + CAP + PLATE)
-    side_box(cell, "Metal5", side, COLUMN_REPLICA - CAP_STANDIN / 2 - PLATE, ROW_LOW + CAP,
-             COLUMN_REPLICA + CAP_STANDIN / 2 + PLATE, ROW_MID)
 
     # vss shields outside the pair, so that node and replica face alike
     shield_outer = left_replica - SHIELD_GAP - SHIELD
     plate_top = ROW_MID + CAP + PLATE
-    side_box(cell, "Metal5", side, shield_outer, ROW_LOW - PLATE, left_replica, plate_top)
+    side_box(cell, "Metal5", side, shield_outer, ROW_LOW - PLATE,
+             plate_left_replica, ROW_LOW + CAP + PLATE)
+    side_box(cell, "Metal5", side, shield_outer, ROW_LOW - PLATE, plate_left_replica - 0.7, plate_top)
     side_box(cell, "Metal5", side, plate_right_node + 0.7, ROW_LOW - PLATE, TAP_LEFT - PLATE, plate_top)
     for x in (shield_outer, SHIELD_INNER):
         side_box(cell, "TopMetal1", side, x, ROW_LOW - PLATE, x + SHIELD, plate_top)
@@ -269,8 +271,12 @@ def draw_line(cell, side):
         side_box(cell, "TopMetal1", side, column - 1, LANDING_Y, column + 1, ROW_LOW + INSET + 0.5)
         side_via(cell, side, column, LANDING_Y, "Metal4", "TopMetal1")
 
-    # transmit plate to the top edge
-    side_box(cell, "TopMetal1", side, COLUMN_NODE - 2, ROW_TOP + CAP - INSET - 0.5, COLUMN_NODE + 2, TOP)
+    # transmit plates to the top edge, the transmit ground through the Metal5 bar
+    for column in (COLUMN_NODE, COLUMN_REPLICA):
+        side_box(cell, "TopMetal1", side, column - 2, ROW_TOP + CAP - INSET - 0.5, column + 2, TOP)
+    for dx in (-1.0, 0.0, 1.0):
+        x = COLUMN_REPLICA + dx
+        side_box(cell, "TopVia1", side, x - 0.21, TX_GROUND_Y - 0.21, x + 0.21, TX_GROUND_Y + 0.21)
 
     # resistor array: dummy, replica, node, dummy
     for x in (RES_DUMMIES[0], RES_REPLICA, RES_NODE, RES_DUMMIES[1]):
@@ -320,15 +326,26 @@ def draw_centre(cell):
     # tap bus across both arrays
     box(cell, "Metal2", RES_REPLICA, BUS_Y - 0.3, WIDTH - RES_REPLICA, BUS_Y + 0.3)
 
-    # divider and tail resistor
+    # divider and tail resistor, divider heads aligned on the ref side
     xrb_left, xrb_right = across(cell, 39.5, CENTRE, ROW_XRB)
-    _, xrd2_right = across(cell, 27.5, CENTRE, ROW_XRD2)
-    xrd1_left, xrd1_right = across(cell, 27.5, CENTRE, ROW_XRD1)
+    xrd2_left, xrd2_right = across(cell, 33.0, CENTRE, ROW_XRD2)
+    xrd1_left, xrd1_right = across(cell, 22.0, xrd2_left + 0.28 + 11.0, ROW_XRD1)
 
-    # tap
+    # ref down to the buffer below
+    ref_x = xrd1_left - 0.4
     box(cell, "Metal1", xrd1_left - 0.75, ROW_XRD2, xrd1_left + 0.13, ROW_XRD1 + 1)
-    via(cell, xrd1_left - 0.4, ROW_XRD1 + 0.5, "Metal1", "Metal2", 2, 2)
-    path(cell, "Metal2", 0.6, [(xrd1_left - 0.4, ROW_XRD1 + 0.5), (xrd1_left - 0.4, BUS_Y)])
+    via(cell, ref_x, ROW_XRD1 + 0.5, "Metal1", "Metal3", 2, 2)
+    path(cell, "Metal3", 0.6, [(ref_x, ROW_XRD1 + 0.5), (ref_x, 0.3)])
+
+    # tap from the bus down to the buffer
+    tap_x = CENTRE + 12.0
+    via(cell, tap_x, BUS_Y, "Metal2", "Metal4", 2, 2)
+    path(cell, "Metal4", 0.8, [(tap_x, BUS_Y), (tap_x, PORT_Y)])
+    via(cell, tap_x, PORT_Y, "Metal3", "Metal4", 2, 2)
+    box(cell, "Metal3", tap_x - 0.75, 0, tap_x + 0.75, 1.5)
+
+    # transmit ground bar across the top edge
+    box(cell, "Metal5", COLUMN_REPLICA - 2, TX_GROUND_Y - 0.6, WIDTH - COLUMN_REPLICA + 2, TX_GROUND_Y + 0.6)
 
     # vdd
     box(cell, "Metal1", xrd1_right - 0.13, ROW_XRD1, xrd1_right + 0.75, ROW_XRD1 + 1)
@@ -374,6 +391,7 @@ def draw_centre(cell):
     box(cell, "Metal3", vss_x - 2.5, 0, vss_x + 2.5, 3.0)
     for dx in (-1.5, 0, 1.5):
         via(cell, vss_x + dx, RING_BOTTOM + TIE_WIDTH / 2, "Metal1", "Metal3", 2, 2)
+    return {"ref": ref_x, "tap": tap_x, "vbias": CENTRE, "vdd": vdd_x, "vss": vss_x}
 
 
 # -----------------------------------------------------------------------------
@@ -384,9 +402,9 @@ def draw_passives():
     cell = layout.create_cell("receiver_passives")
     draw_line(cell, "p")
     draw_line(cell, "n")
-    draw_centre(cell)
+    ports = draw_centre(cell)
     draw_ties(cell)
-    return cell
+    return cell, ports
 
 
 # -----------------------------------------------------------------------------
@@ -754,6 +772,221 @@ def draw_output_stage(cell, ring_right, edge_right):
 
 
 # -----------------------------------------------------------------------------
+# Tap buffer channel
+# -----------------------------------------------------------------------------
+
+# Metal3 net lines between the NMOS and PMOS columns, left to right, with widths
+BUFFER_LINES = [("vss", 0.8), ("b1", 0.3), ("tail", 0.3), ("ref", 0.3), ("vbias", 0.3),
+                ("gn", 0.3), ("tap", 0.8), ("vb", 0.3), ("vbp", 0.3), ("gp", 0.3),
+                ("d1", 0.3), ("a1", 0.3), ("va", 0.3), ("vdd", 0.8)]
+LINE_SPACE = 0.35
+ROW_GAP    = 1.4           # row top to the next row's fingers, room for a gate pad
+RUN_SPACE  = 0.25          # Metal2 between runs inside a row
+
+
+class Channel:
+    """Vertical Metal3 net lines that every device terminal reaches on a Metal2 run."""
+
+    def __init__(self, cell, left):
+        self.cell = cell
+        self.x, self.width, self.spans, self.runs = {}, {}, {}, []
+        x = left
+        for net, width in BUFFER_LINES:
+            x += width / 2
+            self.x[net], self.width[net], self.spans[net] = round(x, 3), width, []
+            x += width / 2 + LINE_SPACE
+        self.right = x - LINE_SPACE
+
+    def land(self, net, x, y, width=TRACK):
+        line = self.x[net]
+        hline(self.cell, "Metal2", y, x, line, width)
+        near = [other for other in self.spans[net] if abs(other - y) < 1.0]
+        if near:
+            # a second run close by shares the first one's via, joined on the line
+            box(self.cell, "Metal2", line - 0.15, min(near + [y]), line + 0.15, max(near + [y]))
+        else:
+            via(self.cell, line, y, "Metal2", "Metal3")
+        self.spans[net].append(y)
+        self.runs.append((net, y, min(x, line), max(x, line), width))
+
+    def check(self):
+        """Fail on Metal2 runs of two nets that touch."""
+        for index, (net, y, x1, x2, width) in enumerate(self.runs):
+            for other, y_o, x1_o, x2_o, width_o in self.runs[index + 1:]:
+                near = abs(y - y_o) < (width + width_o) / 2 + 0.21
+                if other != net and near and x1 < x2_o + 0.3 and x1_o < x2 + 0.3:
+                    raise ValueError(f"tap buffer runs {net} at {y} and {other} at {y_o} touch")
+
+    def finish(self, reach):
+        """Draw each line over its runs and on to the edges that reach lists."""
+        for net, x in self.x.items():
+            stops = self.spans[net] + reach.get(net, [])
+            vline(self.cell, "Metal3", x, min(stops), max(stops), self.width[net])
+
+
+def buffer_row(cell, channel, kind, y, finger, length, parts, toward, top_gates=(), bar=None):
+    """One row of PCells at height y, every strip and gate run to its channel line.
+
+    parts holds (x, strip nets, gate nets) for each PCell. Strip nets get levels
+    inside the fingers; the bar net is carried up to a Metal1 bar above them.
+    """
+    rows = []
+    for x, strips, gates in parts:
+        total = round(finger * len(gates), 3)
+        place(cell, device(kind, w=f"{total:g}u", l=f"{length:g}u", ng=str(len(gates))), x, y)
+        rows.append((Row(x, y, finger, length, len(gates)), strips, gates))
+
+    # strip levels, one a net
+    nets = []
+    for _, strips, _ in rows:
+        for net in strips:
+            if net not in nets and net != bar:
+                nets.append(net)
+    width = 0.6 if len(nets) <= 2 else TRACK
+    margin = 0.15 + width / 2
+    pitch = (finger - 2 * margin) / max(1, len(nets) - 1)
+    width = min(width, round(pitch - RUN_SPACE, 2))
+    for index, net in enumerate(nets):
+        level = snap(y + margin + index * pitch) if len(nets) > 1 else snap(y + finger / 2)
+        xs = [row.strips[k] for row, strips, _ in rows for k, name in enumerate(strips) if name == net]
+        for x in xs:
+            via(cell, x, level, "Metal1", "Metal2")
+        channel.land(net, min(xs) if toward > 0 else max(xs), level, width)
+
+    # bar above the fingers
+    if bar:
+        bar_y = snap(y + finger + 0.35)
+        xs = []
+        for row, strips, _ in rows:
+            for k, name in enumerate(strips):
+                if name == bar:
+                    strip_to(cell, row, k, bar_y)
+                    xs.append(row.strips[k])
+        box(cell, "Metal1", min(xs) - 0.08, bar_y - 0.15, max(xs) + 0.08, bar_y + 0.15)
+        end = max(xs) if toward > 0 else min(xs)
+        via(cell, end, bar_y, "Metal1", "Metal2")
+        channel.land(bar, end, bar_y)
+
+    # gate pads, one a run of fingers on one net
+    for row, _, gates in rows:
+        first = 0
+        while first < len(gates):
+            last = first
+            while last + 1 < len(gates) and gates[last + 1] == gates[first]:
+                last += 1
+            side = 1 if gates[first] in top_gates else -1
+            pad = gate_pad(cell, row, first, last, side)
+            x = row.gates[first] if toward > 0 else row.gates[last]
+            via(cell, x, pad, "Metal1", "Metal2")
+            channel.land(gates[first], x, pad)
+            first = last + 1
+    return rows
+
+
+def cap_over(cell, channel, size, x, y, top_net, top_y, bottom_net, bottom_y):
+    """A cap_cmim over the buffer, each plate reaching its channel line on Metal4 below it.
+    Returns the top plate line's reach."""
+    place(cell, device("cmim", w=f"{size:g}u", l=f"{size:g}u"), x, y)
+
+    # top plate: TopMetal1 tab down past the Metal5 plate
+    tab = x + 2.0
+    box(cell, "TopMetal1", tab - 0.82, top_y - 0.82, tab + 0.82, y + 0.5)
+    via(cell, tab, top_y, "Metal4", "TopMetal1")
+    path(cell, "Metal4", 0.5, [(tab, top_y), (channel.x[top_net], top_y)])
+    via(cell, channel.x[top_net], top_y, "Metal3", "Metal4")
+
+    # bottom plate: Metal5 tab at the far side
+    tab = x + size - 1.5
+    box(cell, "Metal5", tab - 0.3, bottom_y - 0.3, tab + 0.3, y - 0.5)
+    via(cell, tab, bottom_y, "Metal4", "Metal5")
+    path(cell, "Metal4", 0.5, [(tab, bottom_y), (channel.x[bottom_net], bottom_y)])
+    via(cell, channel.x[bottom_net], bottom_y, "Metal3", "Metal4")
+    return [top_y]
+
+
+# -----------------------------------------------------------------------------
+# Tap buffer
+# -----------------------------------------------------------------------------
+
+def draw_tap_buffer():
+    """The class-AB tap buffer with its Miller caps. Returns the cell and its line positions."""
+    cell = layout.create_cell("tap_buffer")
+    ring = 0.5
+
+    # NMOS column, output device at the bottom with its translinear copy above it
+    n_left = ring + 1.2
+    n_right = n_left + 8 * 1.38 + 0.3 + 1.2 + ring
+    channel = Channel(cell, n_right + 1.0)
+    y = ring + 1.2
+    n_rows = [
+        # XMNO
+        ("nmosHV", 5.0, 0.45, [(n_left, ["vss", "tap"] * 4 + ["vss"], ["gn"] * 8)], (), None),
+        # XMB2
+        ("nmosHV", 2.5, 0.45, [(n_left, ["b1", "vss"], ["b1"])], (), None),
+        # XMB1 and XMB, one gate
+        ("nmosHV", 5.0, 0.45, [(n_left, ["b1", "vb"], ["vb"]), (n_left + 2.0, ["gn", "gp"], ["vb"])], (), None),
+        # XM1 XM2 XM2 XM1, ref gates contacted above
+        ("nmosHV", 5.0, 1.0, [(n_left, ["d1", "tail", "gp", "tail", "d1"], ["tap", "ref", "ref", "tap"])],
+         ("ref",), None),
+        # XMPB0, XMK, XMT, XMAK on vbias
+        ("nmosHV", 2.0, 1.0, [(n_left, ["vbp", "vss", "gn", "vss", "tail", "vss", "tail", "vss", "va"],
+                               ["vbias"] * 8)], (), "vss"),
+    ]
+    for kind, finger, length, parts, top_gates, bar in n_rows:
+        buffer_row(cell, channel, kind, y, finger, length, parts, 1, top_gates, bar)
+        y += finger + ROW_GAP + (0.6 if top_gates or bar else 0)
+    n_top = y - ROW_GAP + 1.2 + ring
+
+    # PMOS column, output device at the bottom with its translinear copy above it
+    p_ring = channel.right + 1.0
+    p_left = p_ring + ring + 1.4
+    y = ring + 1.4             # 0.2 um above the NMOS rows, so that no two runs meet
+    p_rows = [
+        # XMPO
+        ("pmosHV", 5.0, 0.45, [(p_left, ["vdd", "tap"] * 12 + ["vdd"], ["gp"] * 24)], ()),
+        # XMA2
+        ("pmosHV", 2.5, 0.45, [(p_left, ["a1", "vdd", "a1", "vdd"], ["a1"] * 3)], ()),
+        # XMA1 and XMA, one gate
+        ("pmosHV", 5.0, 0.45, [(p_left, ["va", "a1"], ["va"]), (p_left + 2.0, ["gn", "gp"], ["va"])], ()),
+        # XM3 XM4 XM4 XM3
+        ("pmosHV", 4.0, 1.0, [(p_left, ["d1", "vdd", "gp", "vdd", "d1"], ["d1"] * 4)], ()),
+        # XMPB, XMS, XMBS on vbp
+        ("pmosHV", 4.0, 1.0, [(p_left, ["vbp", "vdd", "gp", "vdd", "vb"], ["vbp"] * 4)], ()),
+    ]
+    for kind, finger, length, parts, top_gates in p_rows:
+        buffer_row(cell, channel, kind, y, finger, length, parts, -1, top_gates)
+        y += finger + ROW_GAP
+    p_top = y - ROW_GAP + 1.2 + ring
+    p_right = p_left + 24 * 0.83 + 0.3 + 1.4 + ring
+    top = max(n_top, p_top)
+
+    # guard rings, wells and thick oxide
+    tap_ring(cell, 0, 0, n_right, top, well=False)
+    tap_ring(cell, p_ring, 0, p_right, top, well=True)
+    box(cell, "NWell", p_ring - 0.4, -0.4, p_right + 0.4, top + 0.4)
+    box(cell, "ThickGateOx", ring + 0.3, ring + 0.3, n_right - ring - 0.3, top - ring - 0.3)
+    box(cell, "ThickGateOx", p_ring + ring + 0.3, ring + 0.3, p_right - ring - 0.3, top - ring - 0.3)
+
+    # rings to their rails
+    for y_tie in (ring / 2, top - ring / 2):
+        via(cell, n_right - ring / 2, y_tie, "Metal1", "Metal2")
+        channel.land("vss", n_right - ring / 2, y_tie)
+        via(cell, p_ring + ring / 2, y_tie, "Metal1", "Metal2")
+        channel.land("vdd", p_ring + ring / 2, y_tie)
+
+    # Miller caps over the buffer, top plates on gn and gp, bottom plates on tap
+    cap_y = top - 0.6 - 14.1
+    reach = {net: [top + 1.0] for net in ("vss", "vdd", "tap", "vbias", "ref")}
+    for net in ("vss", "vdd", "tap", "vbias"):
+        reach[net].append(-1.0)
+    reach["gn"] = cap_over(cell, channel, 14.1, 0.6, cap_y, "gn", cap_y - 1.2, "tap", cap_y - 2.4)
+    reach["gp"] = cap_over(cell, channel, 14.1, 16.6, cap_y, "gp", cap_y - 3.6, "tap", cap_y - 4.8)
+    reach["tap"] += [cap_y - 2.4, cap_y - 4.8]
+    channel.check()
+    channel.finish(reach)
+    return cell, channel, top, p_right
+
+# -----------------------------------------------------------------------------
 # C-element grid
 # -----------------------------------------------------------------------------
 
@@ -1049,6 +1282,10 @@ CELEMENT    = (30.37, 12.25)
 CELEMENT_Y  = 10.0
 BOTTOM      = -3.0             # bottom edge, where the logic-side ports leave
 WIRE        = 0.5
+LOWER_GAP   = 3.0              # channel to the tap buffer
+UPPER_GAP   = 5.5              # tap buffer to the passive array, three jog levels
+BUFFER_SHIFT = 0.0             # tap buffer off the centre line
+CELEMENT_VDD = 7.33            # C-element vdd drop from the centre line
 
 
 def mirror(x):
@@ -1071,16 +1308,28 @@ def run(cell, y, x1, x2, width=WIRE):
 
 def draw_receiver_core():
     top = layout.create_cell("receiver_core")
-    passives, comparator, celement = draw_passives(), draw_comparator(), draw_celement()
+    (passives, ports), comparator, celement = draw_passives(), draw_comparator(), draw_celement()
+    buffer, lines, buffer_top, buffer_width = draw_tap_buffer()
 
-    # placement
+    # placement, the tap buffer between the channel and the passive array
     comparator_x = CENTRE - CELEMENT[0] / 2 - SIDE_GAP - COMPARATOR[0]
     celement_x = CENTRE - CELEMENT[0] / 2
-    passives_y = COMPARATOR[1] + CHANNEL
+    buffer_x = round(CENTRE - buffer_width / 2 + BUFFER_SHIFT, 2)
+    buffer_y = COMPARATOR[1] + CHANNEL + LOWER_GAP
+    passives_y = buffer_y + buffer_top + UPPER_GAP
     place(top, passives, 0, passives_y)
+    place(top, buffer, buffer_x, buffer_y)
     place(top, comparator, comparator_x, 0)
     place(top, comparator, mirror(comparator_x), 0, rotation=2, mirror=True)
     place(top, celement, celement_x, CELEMENT_Y)
+    line = {net: buffer_x + x for net, x in lines.x.items()}
+
+    # XCR over the buffer's PMOS side, drawn in the buffer's frame
+    reference = layout.create_cell("reference_cap")
+    cap_y = buffer_top - 0.6 - 18.0
+    cap_over(reference, lines, 18.0, 32.6, cap_y, "ref", cap_y - 2.1, "vss", cap_y - 3.3)
+    path(reference, "Metal3", 0.3, [(lines.x["ref"], cap_y - 2.1), (lines.x["ref"], buffer_top)])
+    place(top, reference, buffer_x, buffer_y)
 
     # pins of the blocks, in the top cell's coordinates
     pin_y = passives_y + 0.75
@@ -1092,8 +1341,20 @@ def draw_receiver_core():
     comparator_right = comparator_x + COMPARATOR[0]
     a_y = CELEMENT_Y + 4.4
 
+    # passive array down to the buffer, lowest jogs first where they pass another drop
+    jogs = [("vss", 0, 1.0), ("vdd", 0, 1.0), ("ref", 1, 0.6), ("tap", 1, 1.0), ("vbias", 2, 0.6)]
+    buffer_edge = buffer_y + buffer_top + 1.0
+    for net, level, width in jogs:
+        y = buffer_edge + 1.0 + 1.3 * level
+        path(top, "Metal3", lines.width[net], [(line[net], buffer_edge), (line[net], y)])
+        path(top, "Metal4", width, [(ports[net], pin_y), (ports[net], y), (line[net], y)])
+        cuts = 2 if lines.width[net] > 0.5 else 1
+        via(top, ports[net], pin_y, "Metal3", "Metal4", 2, 2)
+        via(top, line[net], y, "Metal3", "Metal4", cuts, cuts)
+
     # node, replica and tail bias across the channel
-    tracks = {"node": COMPARATOR[1] + 1.85, "replica": COMPARATOR[1] + 3.35, "vbias": COMPARATOR[1] + 4.85}
+    tracks = {"node": COMPARATOR[1] + 1.85, "replica": COMPARATOR[1] + 3.35,
+              "vbias": COMPARATOR[1] + 4.85, "tap": COMPARATOR[1] + 6.1}
     for side in ("p", "n"):
         x = (lambda value: value) if side == "p" else mirror
         down(top, x(15.19), pin_y, tracks["node"])
@@ -1105,24 +1366,32 @@ def draw_receiver_core():
         down(top, x(vbias), tracks["vbias"], comparator_top)
         pin(top, "Metal3", "node_" + side, x(15.19), tracks["node"])
         pin(top, "Metal3", "replica_" + side, x(12.19), tracks["replica"])
-    down(top, CENTRE, pin_y, tracks["vbias"])
+    buffer_bottom = buffer_y - 1.0
+    down(top, line["vbias"], buffer_bottom, tracks["vbias"])
     run(top, tracks["vbias"], vbias, mirror(vbias))
+
+    # tap out to the channel
+    down(top, line["tap"], buffer_bottom, tracks["tap"], width=0.8)
+    run(top, tracks["tap"], line["tap"] - 1.0, line["tap"] + 1.0)
+    pin(top, "Metal3", "tap", line["tap"], tracks["tap"])
 
     # vdd: one track across the channel, down to the comparators and the C-element
     vdd_y = COMPARATOR[1] + 8.35
     run(top, vdd_y, comparator_x + 5.23, mirror(comparator_x + 5.23), width=2.0)
-    down(top, 67.76, passives_y + 1.5, vdd_y, width=2.0)
+    down(top, line["vdd"], buffer_bottom, vdd_y, width=0.8)
     for x in (comparator_x + 9.23, mirror(comparator_x + 9.23)):
         down(top, x, vdd_y, COMPARATOR[1] - 1.5, width=2.0)
-    down(top, CENTRE - 7.33, vdd_y, CELEMENT_Y + 11.75, width=2.0)
+    down(top, CENTRE + CELEMENT_VDD, vdd_y, CELEMENT_Y + 11.75, width=2.0)
     pin(top, "Metal3", "vdd", CENTRE, vdd_y)
 
-    # vss: a bus under the gap, up to the passive array, over to each block
+    # vss: a bus under the gap, up to the buffer, over to each block
     vss_bus = -1.0
+    vss_jog = buffer_bottom - 1.2
     run(top, vss_bus, comparator_right - 0.5, mirror(comparator_right - 0.5), width=1.0)
     for x in (comparator_right - 0.5, mirror(comparator_right - 0.5)):
         path(top, "Metal3", 1.0, [(x, vss_y + 1.5), (x, vss_bus)])
-    down(top, 26.9, passives_y + 1.5, vss_bus, width=2.0)
+    path(top, "Metal3", 0.8, [(line["vss"], buffer_bottom), (line["vss"], vss_jog), (26.9, vss_jog)])
+    down(top, 26.9, vss_jog, vss_bus, width=2.0)
     for x in (celement_x + 3.0, celement_x + 26.0):
         path(top, "Metal3", 1.0, [(x, CELEMENT_Y + 0.5), (x, vss_bus)])
     pin(top, "Metal3", "vss", CENTRE, vss_bus)
@@ -1144,9 +1413,10 @@ def draw_receiver_core():
     down(top, celement_x + 20.12, CELEMENT_Y + 0.75, BOTTOM + 0.5, width=1.0)
     pin(top, "Metal4", "data_out", celement_x + 20.12, BOTTOM + 0.5)
 
-    # transmit plates
-    pin(top, "TopMetal1", "tx_p", 19.69, passives_y + 64.0)
-    pin(top, "TopMetal1", "tx_n", mirror(19.69), passives_y + 64.0)
+    # transmit plates and their ground
+    pin(top, "TopMetal1", "tx_p", COLUMN_NODE, passives_y + TOP - 1.0)
+    pin(top, "TopMetal1", "tx_n", mirror(COLUMN_NODE), passives_y + TOP - 1.0)
+    pin(top, "TopMetal1", "tx_ground", COLUMN_REPLICA, passives_y + TOP - 1.0)
     return top
 
 

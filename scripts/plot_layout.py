@@ -11,6 +11,19 @@ import klayout.lay as lay
 LYP = os.environ.get("PDK_ROOT", "/opt/pdk") + "/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
+def drop_cell_text(layout):
+    """Remove every text below the top cell, so that only the port labels show."""
+    top = layout.top_cell().cell_index()
+    for cell in layout.each_cell():
+        if cell.cell_index() == top:
+            continue
+        for index in layout.layer_indexes():
+            shapes = cell.shapes(index)
+            texts = [shape for shape in shapes.each() if shape.is_text()]
+            for shape in texts:
+                shapes.erase(shape)
+
+
 def main(arguments):
     if len(arguments) != 3:
         print("usage: plot_layout.py LAYOUT.gds OUT.png WIDTH_PIXELS", file=sys.stderr)
@@ -20,10 +33,13 @@ def main(arguments):
         print(f"no layout {gds}", file=sys.stderr)
         return 1
 
-    view = lay.LayoutView()
+    view = lay.LayoutView(True)
     view.load_layout(gds, True)
     if os.path.isfile(LYP):
         view.load_layer_props(LYP)
+    drop_cell_text(view.cellview(0).layout())
+    view.set_config("text-visible", "true")
+    view.set_config("text-lazy-rendering", "false")
     view.max_hier()
     view.zoom_fit()
     box = view.box()
