@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # =============================================================================
-# model.py  Channel model parameters and its delay against the transistors
+# model.py  Channel model parameters and the model against the transistors
 # =============================================================================
 """Usage: model.py
 
@@ -14,17 +14,18 @@ import math
 import os
 import pathlib
 import re
+import resource
 import subprocess
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
 import measure  # noqa: E402
-from measure import MeasureError, crossings, need, read_info, read_waves  # noqa: E402
+from measure import MeasureError, crossings, need, read_info, read_waves, value_at  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # the model's own sources, and the RTL that it instantiates
-MODEL_SOURCES = ["model/model_prbs.sv", "model/channel_model.sv",
+MODEL_SOURCES = ["model/channel_model.sv",
                  "logic/tx_control.sv", "logic/tx_refresh.sv", "logic/rx_watchdog.sv"]
 KIT_VERILOG = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
                "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
@@ -93,9 +94,10 @@ def expand(path, root, skipped, seen):
     return lines
 
 
-def assemble(template, out, header, netlist, root=ROOT):
-    """A deck of the template's title, signoff's header and netlist, and the
-    template's body with its project includes expanded."""
+def assemble(template, out, header, netlist, root=ROOT, parameters=None):
+    """A deck of the template's title, signoff's header and netlist, the
+    given parameters, and the template's body with its project includes
+    expanded."""
     template = pathlib.Path(template)
     title, *body = template.read_text().split("\n")
     skipped = defined_subcircuits(netlist)
@@ -105,7 +107,8 @@ def assemble(template, out, header, netlist, root=ROOT):
         lines = expand(body_path, root, skipped, {template.resolve()})
     finally:
         body_path.unlink()
-    out.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"'] + lines) + "\n")
+    settings = [f".param {name} = {value:.6g}" for name, value in (parameters or {}).items()]
+    out.write_text("\n".join([title, f'.include "{header}"', f'.include "{netlist}"'] + settings + lines) + "\n")
 
 
 def spiceinit(folder):
@@ -127,6 +130,12 @@ def run_deck(name, folder):
     if result.returncode != 0 or stopped:
         raise ModelError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(stopped[:3])}")
     return text
+
+
+def children_seconds():
+    """CPU time of every finished child process so far, user and system."""
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
 
 
 def printed(text, names, what):
@@ -277,6 +286,277 @@ def path_parameters(waves, trips):
     }
 
 
+# -----------------------------------------------------------------------------
+# Tap, input range and receive supply from their block waveforms
+# -----------------------------------------------------------------------------
+
+# model_tap.sp: nine current levels from TAP_FIRST, each read over the last
+# TAP_READ of its TAP_HOLD, a 0.3 mA step up and down, and NODE_CURRENT into
+# node p from NODE_START
+TAP_FIRST = 300e-9
+TAP_HOLD = 90e-9
+TAP_READ = 20e-9
+TAP_LEVELS = 9
+TAP_CURRENT_STEP = 0.3e-3
+TAP_STEP_UP = 1200e-9
+TAP_STEP_DOWN = 1300e-9
+TAP_STEP = 0.3e-3
+TAP_SPIKE_WINDOW = 20e-9
+NODE_START = 1400e-9
+NODE_CURRENT = 20e-6
+NODE_END = 1500e-9
+GROUND_END = 1600e-9
+GROUND_SLEW = 100e6
+
+# model_range.sp: eleven common-mode levels, offsets RANGE_LOW + k RANGE_PITCH
+# from the tap's rest, each RANGE_PERIOD long from RANGE_FIRST, with pulses
+# RANGE_RISE and RANGE_FALL into it
+RANGE_FIRST = 300e-9
+RANGE_PERIOD = 100e-9
+RANGE_LOW = -0.9
+RANGE_PITCH = 0.15
+RANGE_LEVELS = 11
+RANGE_REST_LEVEL = 6
+RANGE_RISE = 30e-9
+RANGE_FALL = 65e-9
+RANGE_WINDOW = 33e-9
+
+# model_powerup.sp: data_out is read POWERUP_SAMPLE after each plate edge and
+# is right within POWERUP_MARGIN of vdd_rx from its rail
+POWERUP_SAMPLE = 18e-9
+POWERUP_MARGIN = 0.1
+
+
+def window_mean(time, wave, start, end):
+    values = [value for moment, value in zip(time, wave) if start <= moment <= end]
+    if not values:
+        raise MeasureError(f"no record from {start * 1e9:.6g} ns to {end * 1e9:.6g} ns")
+    return sum(values) / len(values)
+
+
+def tap_parameters(waves):
+    """The tap's rest as a share of vdd, its static move at each current level
+    against the level of no current, its peak answer to a current step and the
+    time to it, and the node resistor."""
+    time, tap, node_p, replica_p, vdd = need(waves, ["time", "tap", "node_p", "replica_p", "vdd"], "the tap record")
+    reads = []
+    for level in range(TAP_LEVELS):
+        end = TAP_FIRST + (level + 1) * TAP_HOLD - 1e-9
+        reads.append(window_mean(time, tap, end - TAP_READ, end))
+    middle = TAP_LEVELS // 2
+    rest = reads[middle]
+    moves = [value - rest for value in reads]
+    if any(later <= earlier for earlier, later in zip(moves, moves[1:])):
+        raise MeasureError("the tap does not rise with the current into it")
+
+    figures = {"tap_rest_v": rest, "tap_share": rest / window_mean(time, vdd, TAP_FIRST, TAP_FIRST + TAP_HOLD * TAP_LEVELS)}
+    for level, move in enumerate(moves):
+        figures[f"tap_move_{level}_mv"] = move * 1e3
+
+    # the first answer to a step, above the level that the step settles at
+    spikes = []
+    for start, sign in ((TAP_STEP_UP, 1), (TAP_STEP_DOWN, -1)):
+        settled = window_mean(time, tap, start + TAP_STEP_DOWN - TAP_STEP_UP - TAP_READ, start + TAP_STEP_DOWN - TAP_STEP_UP - 1e-9)
+        window = [index for index, moment in enumerate(time) if start <= moment <= start + TAP_SPIKE_WINDOW]
+        if not window:
+            raise MeasureError(f"no record after the step at {start * 1e9:.6g} ns")
+        top = max(window, key=lambda index: sign * (tap[index] - settled))
+        peak = sign * (tap[top] - settled)
+        if peak <= 0:
+            raise MeasureError(f"the tap does not answer the step at {start * 1e9:.6g} ns in its own sense")
+        spikes.append((peak / TAP_STEP, time[top] - start))
+    figures["tap_spike_ohm"] = sum(spike[0] for spike in spikes) / 2
+    figures["tap_spike_ns"] = sum(spike[1] for spike in spikes) / 2 * 1e9
+
+    drop = (window_mean(time, node_p, NODE_END - TAP_READ, NODE_END)
+            - window_mean(time, tap, NODE_END - TAP_READ, NODE_END))
+    if drop <= 0:
+        raise MeasureError("node p does not rise above the tap with current into it")
+    figures["line_r_kohm"] = drop / NODE_CURRENT * 1e-3
+
+    # replica p's steady shift from the tap under the ground ramp, R C_s times the slew
+    shift = [replica - centre for replica, centre in zip(replica_p, tap)]
+    held = window_mean(time, shift, GROUND_END - TAP_READ, GROUND_END - 1e-9) - window_mean(time, shift, NODE_END - TAP_READ, NODE_END - 1e-9)
+    if held <= 0:
+        raise MeasureError("replica p does not rise from the tap on a rising ground")
+    figures["ground_shift_ns"] = held / GROUND_SLEW * 1e9
+    return figures
+
+
+def range_parameters(waves, trips, pulse_scale, tau, ramp):
+    """Each comparator's delay at each common-mode level, counted from the
+    moment at which the model's node pulse passes its trip distance, and the
+    added delay against the level at the tap's rest. A level counts as
+    deciding when every one of its four edges is decided within
+    RANGE_WINDOW; the span of deciding levels around the rest is the range.
+    An edge whose output already sits where the pulse would send it (a
+    comparator left there by a level below its range) shows nothing, so it
+    is left out rather than counted as undecided."""
+    names = ["time", "replica_p", "replica_n", "compare_pb", "compare_n", "vdd"]
+    time, replica_p, replica_n, compare_pb, compare_n, vdd = need(waves, names, "the range record")
+    half = vdd[-1] / 2
+
+    # edge, output, its sense there, trip distance that the model's node passes
+    passes = {
+        "p_rise": (RANGE_RISE, compare_pb, -1, trips["trip_p_rise_mv"]),
+        "n_fall": (RANGE_RISE, compare_n, -1, trips["trip_n_fall_mv"]),
+        "p_fall": (RANGE_FALL, compare_pb, 1, trips["trip_p_fall_mv"]),
+        "n_rise": (RANGE_FALL, compare_n, 1, trips["trip_n_rise_mv"]),
+    }
+    levels = []
+    for level in range(RANGE_LEVELS):
+        start = RANGE_FIRST + level * RANGE_PERIOD
+        delays = {}
+        for name, (offset, wave, sense, trip) in passes.items():
+            before = value_at(time, wave, start + offset)
+            if before is None:
+                raise MeasureError(f"the range record ends before level {level}")
+            if (before > half) == (sense > 0):
+                continue
+            reached = start + offset + trip_time(trip * 1e-3, pulse_scale, tau, ramp)
+            try:
+                delays[name] = first_crossing(time, wave, half, sense, start + offset, RANGE_WINDOW) - reached
+            except MeasureError:
+                delays[name] = None
+        levels.append(delays)
+
+    rest = levels[RANGE_REST_LEVEL]
+    if not rest or any(delay is None for delay in rest.values()):
+        raise MeasureError("the comparators do not decide at the tap's rest level")
+    reference = sum(rest.values()) / len(rest)
+
+    deciding = [all(delay is not None for delay in delays.values()) for delays in levels]
+    floor = ceiling = RANGE_REST_LEVEL
+    while floor > 0 and deciding[floor - 1]:
+        floor -= 1
+    while ceiling < RANGE_LEVELS - 1 and deciding[ceiling + 1]:
+        ceiling += 1
+
+    figures = {"compare_floor_v": RANGE_LOW + floor * RANGE_PITCH,
+               "compare_ceiling_v": RANGE_LOW + ceiling * RANGE_PITCH}
+    for level, delays in enumerate(levels):
+        kept = levels[min(max(level, floor), ceiling)]
+        figures[f"compare_extra_{level}_ns"] = (sum(kept.values()) / len(kept) - reference) * 1e9
+        figures[f"compare_undecided_{level}"] = sum(1 for delay in delays.values() if delay is None)
+
+    # each level's replicas must sit their offset from the rest level's
+    def replica_level(wave, level):
+        start = RANGE_FIRST + level * RANGE_PERIOD + RANGE_RISE
+        return window_mean(time, wave, start - 10e-9, start)
+
+    for wave in (replica_p, replica_n):
+        rest_level = replica_level(wave, RANGE_REST_LEVEL)
+        for level in range(RANGE_LEVELS):
+            expected = (level - RANGE_REST_LEVEL) * RANGE_PITCH
+            found = replica_level(wave, level) - rest_level
+            if abs(found - expected) > 0.02:
+                raise MeasureError(f"a replica sits {found:.4g} V from the rest level at level {level}, not {expected:.4g} V")
+    return figures
+
+
+def receive_supply_min(waves):
+    """The receive supply at the first high read of data_out after its last
+    wrong read. data_out is read POWERUP_SAMPLE after each plate edge and is
+    right within POWERUP_MARGIN of vdd_rx from the rail that the edge sets."""
+    time, data_in, data_out, vdd_rx = need(waves, ["time", "data_in", "data_out", "vdd_rx"], "the power-up record")
+    edges = crossings(time, data_in, max(data_in) / 2)
+    reads = []
+    for moment, sense in edges:
+        at = moment + POWERUP_SAMPLE
+        if at > time[-1]:
+            break
+        index = min(range(len(time)), key=lambda position: abs(time[position] - at))
+        supply = vdd_rx[index]
+        target = supply if sense > 0 else 0.0
+        reads.append((supply, abs(data_out[index] - target) <= POWERUP_MARGIN * supply, sense))
+    if len(reads) < 2:
+        raise MeasureError("the power-up record has fewer than two plate edges")
+    wrong = [index for index, (supply, right, sense) in enumerate(reads) if not right]
+    if not wrong:
+        raise MeasureError("data_out is right from the first read, so the ramp shows no threshold")
+    # a low read proves nothing at a supply too low to drive data_out high
+    highs = [supply for supply, right, sense in reads[wrong[-1] + 1:] if sense > 0]
+    if not highs:
+        raise MeasureError("data_out is never right high after its last wrong read")
+    return highs[0]
+
+
+# -----------------------------------------------------------------------------
+# Held ground triangles, transistors and model alike
+# -----------------------------------------------------------------------------
+
+# each triangle's name, start and half length, as in model_held.sp and
+# model_held.sv; its figures are read over HELD_READ before each slope ends
+HELD_START = 445e-9 + 120e-9
+HELD_HALF = 400e-9
+HELD_TRIANGLES = [("slow", HELD_START), ("fast", HELD_START + 2 * HELD_HALF + 200e-9)]
+HELD_READ = 20e-9
+HELD_GUARD = 2e-9
+HELD_WINDOW = 35e-9
+
+
+def held_figures(waves, triangles=HELD_TRIANGLES, half=HELD_HALF):
+    """For each triangle: the tap's move and the nodes' and replicas' common
+    mode at the end of each slope, each node pair and replica pair averaged,
+    and the largest delay from a data_in edge to either comparator output at
+    half supply over the edges of the triangle. An edge that a comparator
+    does not follow within HELD_WINDOW counts as undecided, with the window
+    as its delay."""
+    names = ["time", "data_in", "tap", "node_p", "node_n", "replica_p", "replica_n", "compare_pb", "compare_n", "vdd_rx"]
+    time, data_in, tap, node_p, node_n, replica_p, replica_n, compare_pb, compare_n, vdd_rx = need(waves, names, "the held record")
+    nodes = [(p + n) / 2 for p, n in zip(node_p, node_n)]
+    replicas = [(p + n) / 2 for p, n in zip(replica_p, replica_n)]
+    half_rx = vdd_rx[-1] / 2
+    edges = crossings(time, data_in, 0.6)
+
+    figures = {}
+    for name, start in triangles:
+        rest = window_mean(time, tap, start - HELD_READ - HELD_GUARD, start - HELD_GUARD)
+        for slope, end in (("rise", start + half), ("fall", start + 2 * half)):
+            figures[f"{name}_tap_{slope}_mv"] = (window_mean(time, tap, end - HELD_READ - HELD_GUARD, end - HELD_GUARD) - rest) * 1e3
+            figures[f"{name}_nodes_{slope}_v"] = window_mean(time, nodes, end - HELD_READ - HELD_GUARD, end - HELD_GUARD)
+            figures[f"{name}_replicas_{slope}_v"] = window_mean(time, replicas, end - HELD_READ - HELD_GUARD, end - HELD_GUARD)
+
+        within = [(moment, sense) for moment, sense in edges if start - HELD_GUARD <= moment < start + 2 * half]
+        if len(within) < 2:
+            raise MeasureError(f"fewer than two data edges during the {name} triangle")
+        worst, undecided = 0.0, 0
+        for moment, sense in within:
+            # both outputs fall on a rising data edge: p's complement and n's true output
+            for wave in (compare_pb, compare_n):
+                try:
+                    delay = first_crossing(time, wave, half_rx, -sense, moment, HELD_WINDOW) - moment
+                except MeasureError:
+                    delay, undecided = HELD_WINDOW, undecided + 1
+                worst = max(worst, delay)
+        figures[f"{name}_compare_ns"] = worst * 1e9
+        figures[f"{name}_undecided"] = undecided
+    return figures
+
+
+def held_comparison(transistors, model):
+    """Each held figure of both, and the model's error: the largest over both
+    slopes and both triangles of each kind, as a magnitude."""
+    figures = {}
+    worst = {"tap_mv": 0.0, "nodes_mv": 0.0, "replicas_mv": 0.0, "compare_ns": 0.0}
+    for name, value in transistors.items():
+        if name not in model:
+            raise MeasureError(f"the model's held record gives no {name}")
+        figures[f"held_{name}"] = value
+        figures[f"held_model_{name}"] = model[name]
+        if name.endswith("_undecided"):
+            continue
+        error = model[name] - value
+        if name.endswith("_v"):
+            name, error = name[:-2] + "_mv", error * 1e3
+        kind = next(kind for kind in worst if f"_{kind.split('_')[0]}_" in f"_{name}")
+        worst[kind] = max(worst[kind], abs(error))
+        figures[f"held_error_{name}"] = error
+    for kind, value in worst.items():
+        figures[f"held_error_{kind}"] = value
+    return figures
+
+
 def delay_error_pct(model, reference):
     if reference <= 0:
         raise MeasureError("the reference delay is not positive")
@@ -297,22 +577,48 @@ MODEL_PARAMETERS = [
     ("SET_DELAY_NS", "set_delay_ns"),
 ]
 
+# the common-mode part: ground divider, resistor, tap curve, input range, receive supply
+BIAS_PARAMETERS = [
+    ("GROUND_DIVIDER", "ground_divider"), ("LINE_R_KOHM", "line_r_kohm"),
+    ("TAP_SHARE", "tap_share"), ("TAP_SPIKE_OHM", "tap_spike_ohm"), ("TAP_SPIKE_NS", "tap_spike_ns"),
+    ("COMPARE_FLOOR_V", "compare_floor_v"), ("COMPARE_CEILING_V", "compare_ceiling_v"),
+    ("VDD_RX_MIN", "vdd_rx_min"),
+]
+BIAS_PARAMETERS += [(f"TAP_MOVE_{level}_MV", f"tap_move_{level}_mv") for level in range(TAP_LEVELS)]
+BIAS_PARAMETERS += [(f"COMPARE_EXTRA_{level}_NS", f"compare_extra_{level}_ns") for level in range(RANGE_LEVELS)]
 
-def compile_model(parameters, vdd, folder):
+
+def compile_model(parameters, vdd, folder, top):
+    """Compiles testbench top with the corner's parameters, which a module of
+    defparams sets on its channel instance."""
     kit = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
-    options = [f"-Pmodel_prbs.VDD={vdd:.6g}"]
-    options += [f"-Pmodel_prbs.{name}={parameters[figure]:.6g}" for name, figure in MODEL_PARAMETERS]
-    (folder / "model_parameters.txt").write_text("\n".join(options) + "\n")
-    command = ["iverilog", "-g2012", "-Wno-timescale", "-s", "model_prbs", "-o", str(folder / "model.vvp")]
-    command += options + [str(ROOT / source) for source in MODEL_SOURCES] + [str(kit / source) for source in KIT_VERILOG]
+    corner = folder / f"{top}_corner.sv"
+    lines = ["// generated by benches/model.py: this corner's channel parameters", "module corner;"]
+    lines += [f"    defparam {top}.channel.{name} = {parameters[figure]:.6g};"
+              for name, figure in MODEL_PARAMETERS + BIAS_PARAMETERS]
+    corner.write_text("\n".join(lines + ["endmodule"]) + "\n")
+    command = ["iverilog", "-g2012", "-Wno-timescale", "-I", str(ROOT / "model"), "-s", top, "-s", "corner",
+               "-o", str(folder / f"{top}.vvp"),
+               f"-P{top}.VDD={vdd:.6g}"]
+    command += [str(ROOT / "model" / f"{top}.sv"), str(corner)]
+    command += [str(ROOT / source) for source in MODEL_SOURCES] + [str(kit / source) for source in KIT_VERILOG]
     result = subprocess.run(command, capture_output=True, text=True)
     if result.returncode != 0:
         raise ModelError(f"iverilog failed: {result.stderr.strip()[-500:]}")
 
 
+def run_held_model(folder):
+    data = folder / "model_held.dat"
+    result = subprocess.run(["vvp", "-n", str(folder / "model_held.vvp"), f"+out={data}"],
+                            capture_output=True, text=True, cwd=folder)
+    if result.returncode != 0 or "model_held: done" not in result.stdout:
+        raise ModelError(f"the model's held run failed: {result.stdout[-300:]}")
+    return data
+
+
 def run_model(folder, name, slew=0.0):
     data = folder / f"{name}.dat"
-    command = ["vvp", "-n", str(folder / "model.vvp"), f"+out={data}"]
+    command = ["vvp", "-n", str(folder / "model_prbs.vvp"), f"+out={data}"]
     if slew > 0:
         command.append(f"+ground_slew={slew:.6g}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -372,7 +678,8 @@ def main():
     figures = {}
     try:
         spiceinit(folder)
-        for name in ("model_trip", "model_path", "model_celement", "model_reference"):
+        for name in ("model_trip", "model_path", "model_celement", "model_tap", "model_powerup",
+                     "model_reference", "model_held"):
             assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp", header, netlist)
 
         # blocks
@@ -384,8 +691,21 @@ def main():
         parameters.update(printed(run_deck("model_celement", folder), celement_names, "model_celement"))
         parameters.update(trips)
 
+        # tap, input range and receive supply
+        run_deck("model_tap", folder)
+        parameters.update(tap_parameters(read_waves(folder / "tap.dat")))
+        parameters["ground_divider"] = parameters["ground_shift_ns"] / parameters["tau_ns"]
+        ramp = parameters["tx_edge_ns"] / 0.8 * 1e-9
+        pulse_scale, tau = parameters["divider"] * vdd, parameters["tau_ns"] * 1e-9
+        assemble(ROOT / "benches" / "model_range.sp", folder / "model_range.sp", header, netlist,
+                 parameters={"tap_rest": parameters["tap_rest_v"], "pulse_scale": pulse_scale, "tau": tau, "ramp": ramp})
+        run_deck("model_range", folder)
+        parameters.update(range_parameters(read_waves(folder / "range.dat"), trips, pulse_scale, tau, ramp))
+        run_deck("model_powerup", folder)
+        parameters["vdd_rx_min"] = receive_supply_min(read_waves(folder / "powerup.dat"))
+
         # the model on the PRBS
-        compile_model(parameters, vdd, folder)
+        compile_model(parameters, vdd, folder, "model_prbs")
         data, unknown = run_model(folder, "model_prbs")
         waves = read_waves(data)
         whole = bits_figures(waves, PRBS_BITS)
@@ -395,6 +715,14 @@ def main():
         # the transistors on the first bits
         run_deck("model_reference", folder)
         reference = measure.bit_stream(read_waves(folder / "reference.dat"), read_info(folder / "reference.info"))[0]
+
+        # held ground triangles, transistors and model
+        before = children_seconds()
+        run_deck("model_held", folder)
+        held_seconds = children_seconds() - before
+        compile_model(parameters, vdd, folder, "model_held")
+        held = held_comparison(held_figures(read_waves(folder / "held.dat")),
+                               held_figures(read_waves(run_held_model(folder))))
 
         figures.update(parameters)
         figures.update({
@@ -409,6 +737,9 @@ def main():
             "pwd_ns": whole["pwd_ns"],
             "erring_slew_v_per_us": slew,
         })
+        figures.update(held)
+        figures["held_cpu_minutes"] = held_seconds / 60
+        figures["cpu_minutes"] = children_seconds() / 60
     except (ModelError, MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1

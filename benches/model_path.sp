@@ -30,7 +30,7 @@ XCpin    data      0    cparasitic c=7f
 
 * receiver core with its loads, set low
 Vset     set       0  0
-Xcore    tx_p tx_n node_p node_n replica_p replica_n out_b_p out_n set data_out vdd_rx 0 receiver_core
+Xcore    tx_p tx_n 0 node_p node_n replica_p replica_n tap out_b_p out_n set data_out vdd_rx 0 receiver_core
 Cout     data_out  0  2p
 Xmon     out_b_p out_n mon_p mon_n vdd_logic 0 rx_monitor
 XCW1     mon_p     0  cparasitic c=2f

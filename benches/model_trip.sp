@@ -14,16 +14,17 @@ Vdd      vdd       0  pwl(0 0 100n {vdd})
 Vlogic   vdd_logic 0  pwl(0 0 100n {vdd_logic})
 
 * node ramps
-* Opposite directions about mid-supply, so that the tap stays put. 0.5 mV/ns,
-* as in the comparator bench, because near its trip point a latch takes
-* tens of ns to decide, and a faster ramp read 40 mV wide at typical.
-Vrampp   rampp     0  pwl(0 {vdd/2-span} 300n {vdd/2-span} 820n {vdd/2+span} 1340n {vdd/2-span})
-Vrampn   rampn     0  pwl(0 {vdd/2+span} 300n {vdd/2+span} 820n {vdd/2-span} 1340n {vdd/2+span})
+* Opposite directions about the tap, which the replicas sit at, so that the
+* tap stays put. 0.5 mV/ns, as in the comparator bench, because near its trip
+* point a latch takes tens of ns to decide, and a faster ramp read 40 mV wide
+* at typical.
+Brampp   rampp     0  v = v(tap) + pwl(time, 0, -span, 300n, -span, 820n, span, 1340n, -span)
+Brampn   rampn     0  v = v(tap) + pwl(time, 0, span, 300n, span, 820n, -span, 1340n, span)
 Rrampp   rampp     node_p  50
 Rrampn   rampn     node_n  50
 
 * receiver core, read at its monitor ports
-Xcore    0 0 node_p node_n replica_p replica_n out_b_p out_n 0 data_out vdd 0 receiver_core
+Xcore    0 0 0 node_p node_n replica_p replica_n tap out_b_p out_n 0 data_out vdd 0 receiver_core
 Cout     data_out 0 2p
 Xmon     out_b_p out_n mon_p mon_n vdd_logic 0 rx_monitor
 XCW1     mon_p     0  cparasitic c=2f

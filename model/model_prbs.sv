@@ -4,20 +4,10 @@
 
 `timescale 1ns / 1ps
 
+// The channel's parameters are its defaults, or a corner's set by defparam
+// (benches/model.py).
 module model_prbs #(
-    parameter real VDD               = 3.3,
-    parameter real TX_DELAY_RISE_NS  = 1.28,
-    parameter real TX_DELAY_FALL_NS  = 1.33,
-    parameter real TX_EDGE_NS        = 1.06,
-    parameter real DIVIDER           = 0.215,
-    parameter real TAU_NS            = 3.44,
-    parameter real TRIP_RISE_MV      = 114.1,
-    parameter real TRIP_FALL_MV      = 114.1,
-    parameter real COMPARE_RISE_NS   = 2.10,
-    parameter real COMPARE_FALL_NS   = 2.17,
-    parameter real CELEMENT_RISE_NS  = 0.82,
-    parameter real CELEMENT_FALL_NS  = 0.85,
-    parameter real SET_DELAY_NS      = 1.27
+    parameter real VDD = 3.3
 );
 
     // the channel decks' timing (benches/settled_start.inc, benches/prbs.sp)
@@ -28,48 +18,7 @@ module model_prbs #(
     localparam int  BITS        = 127;
     localparam real SAMPLE_NS   = 0.01;
 
-    logic data_in = 1'b0;
-    logic clock_tx = 1'b0;
-    logic clock_rx = 1'b0;
-    logic reset_tx_n = 1'b0;
-    logic reset_rx_n = 1'b0;
-    real  vdd_tx = 0.0;
-    real  vdd_rx = 0.0;
-    real  ground_shift = 0.0;
-    logic data_out;
-
-    channel_model #(
-        .TX_DELAY_RISE_NS(TX_DELAY_RISE_NS), .TX_DELAY_FALL_NS(TX_DELAY_FALL_NS), .TX_EDGE_NS(TX_EDGE_NS),
-        .DIVIDER(DIVIDER), .TAU_NS(TAU_NS),
-        .TRIP_RISE_MV(TRIP_RISE_MV), .TRIP_FALL_MV(TRIP_FALL_MV),
-        .COMPARE_RISE_NS(COMPARE_RISE_NS), .COMPARE_FALL_NS(COMPARE_FALL_NS),
-        .CELEMENT_RISE_NS(CELEMENT_RISE_NS), .CELEMENT_FALL_NS(CELEMENT_FALL_NS),
-        .SET_DELAY_NS(SET_DELAY_NS)
-    ) channel (.*);
-
-    // -------------------------------------------------------------------------
-    // Supplies, resets and clocks
-    // -------------------------------------------------------------------------
-
-    real up_ns;
-    initial up_ns = RAMP_NS * VDD / 2.7;
-
-    always #(0.1) begin
-        vdd_tx = $realtime >= up_ns ? VDD : VDD * $realtime / up_ns;
-        vdd_rx = vdd_tx;
-    end
-
-    initial begin
-        #(up_ns);
-        reset_tx_n = 1'b1;
-        reset_rx_n = 1'b1;
-    end
-
-    always #10 clock_tx = ~clock_tx;
-    initial begin
-        #7.3;
-        forever #10 clock_rx = ~clock_rx;
-    end
+    `include "deck_rig.svh"
 
     // -------------------------------------------------------------------------
     // PRBS7, held at the complement of its first bit before it starts
@@ -94,7 +43,8 @@ module model_prbs #(
     // Up and down at +ground_slew=S V/us, 400 ns each way from 100 ns into the
     // PRBS, so that every slew holds its shift over 40 bits. The
     // ground_ramp deck's 10 V triangle at 20 V/us has 500 ns halves. No
-    // triangle without the argument.
+    // triangle without the argument. The ground is set 3 ps off the model's
+    // steps, so that no step reads it in the instant that it changes.
 
     localparam real TRIANGLE_NS = 400.0;
 
@@ -102,7 +52,7 @@ module model_prbs #(
     initial begin
         if (!$value$plusargs("ground_slew=%f", slew)) slew = 0.0;
         if (slew > 0) begin
-            #(START_NS + 100.0);
+            #(START_NS + 100.0 + 0.003);
             repeat (int'(TRIANGLE_NS / SAMPLE_NS)) #(SAMPLE_NS) ground_shift = ground_shift + slew * 1e-3 * SAMPLE_NS;
             repeat (int'(TRIANGLE_NS / SAMPLE_NS)) #(SAMPLE_NS) ground_shift = ground_shift - slew * 1e-3 * SAMPLE_NS;
             ground_shift = 0.0;

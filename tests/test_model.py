@@ -192,5 +192,291 @@ class Decks(unittest.TestCase):
             model.printed(text, ["trip_n_rise_mv"], "log")
 
 
+# -----------------------------------------------------------------------------
+# Tap, input range and receive supply
+# -----------------------------------------------------------------------------
+
+def tap_record(moves_mv=(-5.0, -4.0, -3.0, -1.8, 0.0, 1.8, 2.8, 3.4, 3.9), rest=1.97, vdd=3.3,
+               spike_ohm=270.0, spike_ns=2.3, resistor=5000.0, ground_shift_ns=0.375, step=50e-12):
+    """The tap at each current level of model_tap.sp, with a spike of the
+    model's shape after each step and a node that rises with its current."""
+    time, tap, node_p, replica_p, supply = [], [], [], [], []
+    spike_time = spike_ns * 1e-9
+    for index in range(int(model.GROUND_END / step) + 1):
+        moment = index * step
+        value = rest
+        for level in range(model.TAP_LEVELS):
+            if model.TAP_FIRST + level * model.TAP_HOLD <= moment < model.TAP_FIRST + (level + 1) * model.TAP_HOLD:
+                value = rest + moves_mv[level] * 1e-3
+        for start, sign in ((model.TAP_STEP_UP, 1), (model.TAP_STEP_DOWN, -1)):
+            since = moment - start
+            if 0 < since < model.TAP_STEP_DOWN - model.TAP_STEP_UP:
+                value += sign * spike_ohm * model.TAP_STEP * (since / spike_time) * math.exp(1 - since / spike_time)
+        time.append(moment)
+        tap.append(value)
+        node_p.append(value + (resistor * model.NODE_CURRENT if moment >= model.NODE_START + 10e-9 else 0.0))
+        since = moment - model.NODE_END
+        replica_p.append(value + (ground_shift_ns * 1e-9 * model.GROUND_SLEW * (1 - math.exp(-since / 2e-9)) if since > 0 else 0.0))
+        supply.append(vdd)
+    return {"time": time, "tap": tap, "node_p": node_p, "replica_p": replica_p, "vdd": supply}
+
+
+class TapParameters(unittest.TestCase):
+    def test_known_answer(self):
+        found = model.tap_parameters(tap_record())
+        self.assertAlmostEqual(found["tap_share"], 1.97 / 3.3, places=4)
+        self.assertAlmostEqual(found["tap_move_0_mv"], -5.0, places=3)
+        self.assertAlmostEqual(found["tap_move_8_mv"], 3.9, places=3)
+        self.assertAlmostEqual(found["tap_move_4_mv"], 0.0, places=6)
+        self.assertAlmostEqual(found["tap_spike_ohm"], 270.0, delta=3.0)
+        self.assertAlmostEqual(found["tap_spike_ns"], 2.3, delta=0.06)
+        self.assertAlmostEqual(found["line_r_kohm"], 5.0, places=3)
+        self.assertAlmostEqual(found["ground_shift_ns"], 0.375, places=4)
+
+    def test_other_values(self):
+        found = model.tap_parameters(tap_record(spike_ohm=135.0, spike_ns=4.6, resistor=10000.0, ground_shift_ns=0.75))
+        self.assertAlmostEqual(found["ground_shift_ns"], 0.75, places=4)
+        self.assertAlmostEqual(found["tap_spike_ohm"], 135.0, delta=2.0)
+        self.assertAlmostEqual(found["tap_spike_ns"], 4.6, delta=0.06)
+        self.assertAlmostEqual(found["line_r_kohm"], 10.0, places=3)
+
+    def test_swapped_current_fails(self):
+        record = tap_record(moves_mv=(3.9, 3.4, 2.8, 1.8, 0.0, -1.8, -3.0, -4.0, -5.0))
+        with self.assertRaises(MeasureError):
+            model.tap_parameters(record)
+
+    def test_falling_replica_fails(self):
+        with self.assertRaises(MeasureError):
+            model.tap_parameters(tap_record(ground_shift_ns=-0.375))
+
+    def test_spike_of_the_wrong_sense_fails(self):
+        with self.assertRaises(MeasureError):
+            model.tap_parameters(tap_record(spike_ohm=-270.0))
+
+    def test_missing_column_fails(self):
+        record = tap_record()
+        del record["node_p"]
+        with self.assertRaises(MeasureError):
+            model.tap_parameters(record)
+
+
+RANGE_TRIPS = {"trip_p_rise_mv": 100.0, "trip_p_fall_mv": 100.0, "trip_n_rise_mv": 100.0, "trip_n_fall_mv": 100.0}
+RANGE_SCALE, RANGE_TAU, RANGE_RAMP = 0.72, 1.9e-9, 1.4e-9
+
+
+def range_record(delays_ns, undecided=(), vdd=3.3, rest=1.97, step=20e-12, start_low=False):
+    """Comparator outputs that follow each level's pulses by its delay,
+    counted from the moment that the model's pulse passes the trip distance;
+    a level in undecided leaves both outputs where they are. start_low
+    starts both outputs where each level's first pulse sends them."""
+    crossing = model.trip_time(0.1, RANGE_SCALE, RANGE_TAU, RANGE_RAMP)
+    # compare_pb and compare_n both fall at each level's first pulse and rise at its second
+    steps = []
+    for level in range(model.RANGE_LEVELS):
+        if level in undecided:
+            continue
+        start = model.RANGE_FIRST + level * model.RANGE_PERIOD
+        steps.append((start + model.RANGE_RISE + crossing + delays_ns[level] * 1e-9, -1))
+        steps.append((start + model.RANGE_FALL + crossing + delays_ns[level] * 1e-9, 1))
+    waves = {name: [] for name in ["time", "replica_p", "replica_n", "compare_pb", "compare_n", "vdd"]}
+    end = model.RANGE_FIRST + model.RANGE_LEVELS * model.RANGE_PERIOD
+    for index in range(int(end / step)):
+        moment = index * step
+        level = min(max(int((moment - model.RANGE_FIRST) // model.RANGE_PERIOD), 0), model.RANGE_LEVELS - 1)
+        replica = rest + (model.RANGE_LOW + level * model.RANGE_PITCH if moment >= model.RANGE_FIRST else 0.0)
+        output = 0.0 if start_low else vdd
+        for at, sense in steps:
+            if moment >= at:
+                output = vdd if sense > 0 else 0.0
+        waves["time"].append(moment)
+        waves["replica_p"].append(replica)
+        waves["replica_n"].append(replica)
+        waves["compare_pb"].append(output)
+        waves["compare_n"].append(output)
+        waves["vdd"].append(vdd)
+    return waves
+
+
+class RangeParameters(unittest.TestCase):
+    def measure(self, waves):
+        return model.range_parameters(waves, RANGE_TRIPS, RANGE_SCALE, RANGE_TAU, RANGE_RAMP)
+
+    def test_known_answer(self):
+        delays = [3.0, 2.0, 1.6, 1.5, 1.45, 1.42, 1.4, 1.4, 1.41, 1.43, 1.5]
+        found = self.measure(range_record(delays))
+        self.assertAlmostEqual(found["compare_extra_0_ns"], 1.6, delta=0.03)
+        self.assertAlmostEqual(found["compare_extra_6_ns"], 0.0, delta=0.03)
+        self.assertAlmostEqual(found["compare_extra_10_ns"], 0.1, delta=0.03)
+        self.assertAlmostEqual(found["compare_floor_v"], -0.9, places=9)
+        self.assertAlmostEqual(found["compare_ceiling_v"], 0.6, places=9)
+
+    def test_undecided_ends_narrow_the_range(self):
+        delays = [1.4] * model.RANGE_LEVELS
+        found = self.measure(range_record(delays, undecided=(0, 1, 10)))
+        self.assertAlmostEqual(found["compare_floor_v"], -0.6, places=9)
+        self.assertAlmostEqual(found["compare_ceiling_v"], 0.45, places=9)
+        # each output stays high there, so only the falling edges are tested
+        self.assertEqual(found["compare_undecided_0"], 2)
+        self.assertEqual(found["compare_undecided_5"], 0)
+
+    def test_edge_already_at_its_level_is_left_out(self):
+        delays = [1.4] * model.RANGE_LEVELS
+        found = self.measure(range_record(delays, undecided=(0, 1), start_low=True))
+        self.assertAlmostEqual(found["compare_floor_v"], -0.6, places=9)
+        self.assertEqual(found["compare_undecided_2"], 0)
+        self.assertAlmostEqual(found["compare_extra_2_ns"], 0.0, delta=0.03)
+
+    def test_undecided_at_rest_fails(self):
+        with self.assertRaises(MeasureError):
+            self.measure(range_record([1.4] * model.RANGE_LEVELS, undecided=(model.RANGE_REST_LEVEL,)))
+
+    def test_replica_off_its_level_fails(self):
+        waves = range_record([1.4] * model.RANGE_LEVELS)
+        waves["replica_n"] = [value * 0.9 for value in waves["replica_n"]]
+        with self.assertRaises(MeasureError):
+            self.measure(waves)
+
+    def test_missing_column_fails(self):
+        waves = range_record([1.4] * model.RANGE_LEVELS)
+        del waves["compare_n"]
+        with self.assertRaises(MeasureError):
+            self.measure(waves)
+
+
+def powerup_record(threshold, vdd=3.3, ramp=2e-6, step=0.1e-9):
+    """Plates toggling every 20 ns under a supply ramp; data_out follows
+    them once the supply passes threshold."""
+    waves = {name: [] for name in ["time", "data_in", "data_out", "vdd_rx"]}
+    for index in range(int((ramp + 200e-9) / step)):
+        moment = index * step
+        supply = vdd * min(moment / ramp, 1.0)
+        phase = (moment - 10e-9) % 40e-9
+        data = 1 if moment >= 10e-9 and phase < 20e-9 else 0
+        waves["time"].append(moment)
+        waves["data_in"].append(vdd * data)
+        waves["data_out"].append(supply * data if supply >= threshold else 0.0)
+        waves["vdd_rx"].append(supply)
+    return waves
+
+
+class ReceiveSupply(unittest.TestCase):
+    def test_known_answer(self):
+        for threshold in (1.3, 2.6):
+            found = model.receive_supply_min(powerup_record(threshold))
+            self.assertGreaterEqual(found, threshold)
+            self.assertLess(found, threshold + 0.07)
+
+    def test_never_working_fails(self):
+        with self.assertRaises(MeasureError):
+            model.receive_supply_min(powerup_record(5.0))
+
+    def test_no_threshold_fails(self):
+        waves = powerup_record(0.0)
+        waves["data_out"] = [3.3 * (value > 0) for value in waves["data_in"]]
+        waves["vdd_rx"] = [3.3] * len(waves["time"])
+        with self.assertRaises(MeasureError):
+            model.receive_supply_min(waves)
+
+
+# -----------------------------------------------------------------------------
+# Held ground triangles
+# -----------------------------------------------------------------------------
+
+HELD_TRIANGLES = [("slow", 565e-9), ("fast", 1565e-9)]
+
+
+def held_record(moves, delays_ns, step=0.05e-9, vdd=3.3, rest=1.97):
+    """Tap, nodes and replicas that hold moves[(name, slope)] = (tap, nodes,
+    replicas) against the rest over the end of each slope, data toggling every
+    40 ns from 445 ns, and comparators that follow each edge after
+    delays_ns(edge time)."""
+    edges = [445.1e-9 + 40e-9 * index for index in range(50)]
+    waves = {name: [] for name in ["time", "data_in", "tap", "node_p", "node_n", "replica_p", "replica_n",
+                                   "compare_pb", "compare_n", "vdd_rx"]}
+    for index in range(int(2425e-9 / step)):
+        moment = index * step
+        tap = nodes = replicas = 0.0
+        for name, start in HELD_TRIANGLES:
+            for slope, end in (("rise", start + 400e-9), ("fall", start + 800e-9)):
+                if end - 100e-9 <= moment <= end:
+                    tap, nodes, replicas = moves[(name, slope)]
+        passed = [edge for edge in edges if edge <= moment]
+        data = len(passed) % 2
+        output = vdd
+        for count, edge in enumerate(edges):
+            if moment >= edge + delays_ns(edge) * 1e-9:
+                output = 0.0 if count % 2 == 0 else vdd
+        pulse = 0.3 if passed and moment - passed[-1] < 5e-9 else 0.0
+        waves["time"].append(moment)
+        waves["data_in"].append(1.2 * data)
+        waves["tap"].append(rest + tap)
+        waves["node_p"].append(rest + nodes + pulse)
+        waves["node_n"].append(rest + nodes - pulse)
+        waves["replica_p"].append(rest + replicas)
+        waves["replica_n"].append(rest + replicas)
+        waves["compare_pb"].append(output)
+        waves["compare_n"].append(output)
+        waves["vdd_rx"].append(vdd)
+    return waves
+
+
+HELD_MOVES = {("slow", "rise"): (0.001, 0.012, 0.012), ("slow", "fall"): (-0.001, -0.012, -0.012),
+              ("fast", "rise"): (0.004, 0.30, 0.29), ("fast", "fall"): (-0.005, -0.31, -0.30)}
+
+
+class HeldFigures(unittest.TestCase):
+    def test_known_answer(self):
+        found = model.held_figures(held_record(HELD_MOVES, lambda edge: 3.0), HELD_TRIANGLES)
+        self.assertAlmostEqual(found["slow_tap_rise_mv"], 1.0, places=6)
+        self.assertAlmostEqual(found["fast_tap_fall_mv"], -5.0, places=6)
+        self.assertAlmostEqual(found["fast_nodes_rise_v"], 1.97 + 0.30, places=6)
+        self.assertAlmostEqual(found["fast_replicas_fall_v"], 1.97 - 0.30, places=6)
+        self.assertAlmostEqual(found["slow_compare_ns"], 3.0, delta=0.06)
+        self.assertEqual(found["fast_undecided"], 0)
+
+    def test_worst_delay_both_orders(self):
+        # a slow edge early in the fast triangle, then late in it
+        for slow_edge in (1605.1e-9, 2285.1e-9):
+            found = model.held_figures(held_record(HELD_MOVES, lambda edge: 6.0 if abs(edge - slow_edge) < 1e-12 else 3.0),
+                                       HELD_TRIANGLES)
+            self.assertAlmostEqual(found["fast_compare_ns"], 6.0, delta=0.06)
+            self.assertAlmostEqual(found["slow_compare_ns"], 3.0, delta=0.06)
+
+    def test_undecided_edge(self):
+        found = model.held_figures(held_record(HELD_MOVES, lambda edge: 60.0 if abs(edge - 1645.1e-9) < 1e-12 else 3.0),
+                                   HELD_TRIANGLES)
+        self.assertGreaterEqual(found["fast_undecided"], 1)
+        self.assertAlmostEqual(found["fast_compare_ns"], model.HELD_WINDOW * 1e9, places=6)
+
+    def test_missing_column_fails(self):
+        waves = held_record(HELD_MOVES, lambda edge: 3.0)
+        del waves["replica_n"]
+        with self.assertRaises(MeasureError):
+            model.held_figures(waves, HELD_TRIANGLES)
+
+
+class HeldComparison(unittest.TestCase):
+    TRANSISTORS = {"fast_tap_rise_mv": 4.0, "fast_nodes_rise_v": 2.27, "fast_replicas_rise_v": 2.26,
+                   "fast_compare_ns": 3.0, "fast_undecided": 0, "slow_tap_rise_mv": 1.0,
+                   "slow_nodes_rise_v": 1.98, "slow_replicas_rise_v": 1.98, "slow_compare_ns": 2.8, "slow_undecided": 0}
+
+    def test_errors_in_both_orders(self):
+        for sign in (1, -1):
+            model_figures = dict(self.TRANSISTORS, fast_tap_rise_mv=4.0 + sign * 2.0,
+                                 fast_nodes_rise_v=2.27 + sign * 0.010, slow_compare_ns=2.8 + sign * 0.5)
+            found = model.held_comparison(self.TRANSISTORS, model_figures)
+            self.assertAlmostEqual(found["held_error_tap_mv"], 2.0, places=9)
+            self.assertAlmostEqual(found["held_error_nodes_mv"], 10.0, places=6)
+            self.assertAlmostEqual(found["held_error_replicas_mv"], 0.0, places=9)
+            self.assertAlmostEqual(found["held_error_compare_ns"], 0.5, places=9)
+            self.assertAlmostEqual(found["held_error_fast_nodes_rise_mv"], sign * 10.0, places=6)
+
+    def test_missing_model_figure_fails(self):
+        model_figures = dict(self.TRANSISTORS)
+        del model_figures["fast_compare_ns"]
+        with self.assertRaises(MeasureError):
+            model.held_comparison(self.TRANSISTORS, model_figures)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -76,15 +76,14 @@ endtask
 // -----------------------------------------------------------------------------
 // Ground triangle during the PRBS
 // -----------------------------------------------------------------------------
-// The model errs once the shift that a steady slew holds on both nodes,
-// DIVIDER * TAU * slew, passes the node pulse less the trip distance.
+// A steady slew holds every node and replica GROUND_DIVIDER * TAU * slew
+// from the tap, and the model errs once that common mode leaves the span in
+// which its comparators decide.
 
 function automatic real slew_limit;
-    real pulse, trip;
-    pulse = channel.DIVIDER * VDD * channel.TAU_NS / channel.RAMP_NS
-          * (1.0 - $exp(-channel.RAMP_NS / channel.TAU_NS));
-    trip  = (channel.TRIP_RISE_MV > channel.TRIP_FALL_MV ? channel.TRIP_RISE_MV : channel.TRIP_FALL_MV) * 1e-3;
-    return (pulse - trip) / (channel.DIVIDER * channel.TAU_NS) * 1e3;
+    real span;
+    span = channel.COMPARE_CEILING_V < -channel.COMPARE_FLOOR_V ? channel.COMPARE_CEILING_V : -channel.COMPARE_FLOOR_V;
+    return span / (channel.GROUND_DIVIDER * channel.TAU_NS) * 1e3;
 endfunction
 
 task automatic ground_case(input string name, input real slew, input logic errors_due);
