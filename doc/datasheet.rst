@@ -8,11 +8,15 @@ datasheet.rst  sumcoupler capacitive isolation channel, IHP SG13G2
 sumcoupler carries one bitstream at 100 Mb/s between two sides of a chip that
 have separate supplies and grounds. Data is sent differentially on a true and
 a complement line, each through two 150 fF cap_cmim capacitors in series, so
-each line couples 75 fF across the barrier. Each receiving node is held at
-mid-supply by rhigh resistors and compared with a replica node by its own
-hysteretic comparator. A static C-element recombines the two comparators. A
-ground transient between the sides pushes both nodes the same way, the
-C-element inputs then disagree, and the output holds.
+each line couples 75 fF across the barrier. Each receiving node is held by a
+5 kΩ rhigh resistor at a tap and compared with a replica node by its own
+hysteretic comparator. Each replica has the same resistor, the same shunt
+capacitor and a barrier of its own returned to the transmit ground, so a
+ground ramp moves node and replica alike. A class-AB buffer holds the tap at
+0.6 vdd and takes the common-mode current of up to four lanes. A static
+C-element recombines the two comparators. A ground transient between the
+sides pushes both nodes the same way, the C-element inputs then disagree, and
+the output holds.
 
 Two blocks of logic give the output a defined state. On the transmit side a
 refresh encoder re-sends the current level on each line in turn when data has
@@ -33,8 +37,9 @@ The block diagram below shows the signal path and the two logic blocks.
                                           comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
 
 Every analog block is a SPICE subcircuit on the kit's sg13_hv devices, rhigh,
-rppd and cap_cmim. The receiver core (barrier, node bias, both comparators and
-the C-element with its buffer) is drawn and extracted. The logic is
+rppd and cap_cmim. The receiver core (barrier with its replica barriers, node
+bias with the tap buffer, both comparators and the C-element with its
+buffer) is drawn and extracted. The logic is
 synthesised to the kit's sg13g2_stdcell library.
 
 2. Pin description
@@ -225,19 +230,37 @@ metastable.
 model/channel_model.sv is a timed, real-number SystemVerilog model of the
 channel for the integrating chip's simulations. It instantiates the
 project's tx_refresh and rx_watchdog, so that refresh and the watchdog are
-the RTL's own, and models the analog path by these equations.
+the RTL's own. The analog path is one lane (channel_lane) on one bias tap
+(channel_tap), and the tap takes the summed current of every lane on it, so
+that several lanes on one tap move it as far as their currents together do.
+The model obeys these equations.
 
 - Each top plate follows its line TX_DELAY_RISE_NS or TX_DELAY_FALL_NS after
   data_in, as a linear ramp from rail to rail of vdd_tx whose 10% to 90%
   time is TX_EDGE_NS.
-- Each node, taken against its replica, obeys
-  dv/dt = −v/TAU_NS + DIVIDER · d(v_plate + ground_shift)/dt, where DIVIDER
-  is C_s/(C_s + C_node) and TAU_NS is R·(C_s + C_node). A steady ground slew
-  S thus shifts both nodes by DIVIDER · TAU_NS · S, which is R · C_s · S.
-- Each comparator's output rises once its node passes TRIP_RISE_MV above the
-  replica and falls once it passes TRIP_FALL_MV below, and holds between
-  them. It follows COMPARE_RISE_NS or COMPARE_FALL_NS after the model's node
-  reaches the trip point.
+- Every node and replica, against vss_rx, obeys
+  dv/dt = −(v − v_tap)/TAU_NS + DIVIDER · dv_plate/dt
+  + GROUND_DIVIDER · dv_ground/dt, where a replica has no plate of its own.
+  DIVIDER is C_s/(C_s + C_node) fitted to the node pulse, TAU_NS is
+  R·(C_s + C_node), and GROUND_DIVIDER is fitted to the steady shift under a
+  ground ramp. A steady slew S therefore holds node and replica alike
+  GROUND_DIVIDER · TAU_NS · S (R·C_s·S) from the tap, and their difference
+  carries only the data.
+- The lane returns (v_node_p + v_node_n + v_replica_p + v_replica_n
+  − 4 v_tap)/LINE_R_KOHM to the tap. The tap sits at TAP_SHARE · vdd_rx and
+  moves by a curve of the summed current (TAP_MOVE_0_MV to TAP_MOVE_8_MV at
+  −1.2 mA to +1.2 mA in steps of TAP_CURRENT_STEP_MA), plus the buffer's
+  late answer to a change of current, which peaks TAP_SPIKE_OHM times the
+  step after TAP_SPIKE_NS.
+- Each comparator's output rises once its node passes TRIP_RISE_MV above
+  its replica and falls once it passes TRIP_FALL_MV below, and holds between
+  them. It follows COMPARE_RISE_NS or COMPARE_FALL_NS after the model's
+  node reaches the trip point, plus a delay read from a table of the input
+  common mode (the replica against the tap's rest, COMPARE_EXTRA_0_NS to
+  COMPARE_EXTRA_10_NS from −0.9 V to +0.6 V). Outside COMPARE_FLOOR_V to
+  COMPARE_CEILING_V a comparator does not decide. Integration and
+  decisions share one loop, and the tap steps half a step after the lanes,
+  so no order within a step is left to the simulator.
 - The C-element follows the comparators where they agree (comparator p high
   and comparator n low gives 1) and holds where they disagree, and its
   buffer adds CELEMENT_RISE_NS or CELEMENT_FALL_NS. force_high from the
@@ -247,9 +270,10 @@ the RTL's own, and models the analog path by these equations.
   rails are taken to be up, and each side's reset defines its logic.
 
 Because rise and fall delays are separate parameters at every stage, the
-model gives pulse-width distortion as well as delay. The output holds while
-a ground slew keeps the comparators apart, and errs once the shift passes
-the node pulse less the trip distance.
+model gives pulse-width distortion as well as delay. Under a ground slew
+the output holds while the comparators' common mode stays within the span
+in which they decide, so the model's erring slew is set by that span, the
+shift R·C_s·S and the tap's move.
 
 6.2 Parameters
 --------------
@@ -259,22 +283,57 @@ each corner, through the same corner models and netlists as every other
 bench: the transmitter with its line cells driving the extracted receiver
 core for the delays, edges, node pulse and decay, and the comparator and
 C-element delays; the extracted core with slow ramps on its nodes for the
-trip points; and the level shifter and C-element with 2 pF for the set
-delay. Each comparator delay is counted from the moment at which the
-model's own node reaches the trip point, so that the model repeats the
-block run's isolated edges. The bench then runs the model in Icarus on the
-127-bit PRBS and with ground triangles of rising slew, and runs the first
-40 bits of the PRBS through the whole channel at transistor level. The
-model's largest delay over those 40 bits, against the transistors', is the
-model_tpd row (at most 15%).
+trip points; the level shifter and C-element with 2 pF for the set delay; a
+DC sweep of current into the core's tap port for the tap curve and a step
+for its spike; the model's own node pulses at eleven common-mode levels for
+the delay table and the span in which the comparators decide; a 2 µs ramp of
+the receive supply for VDD_RX_MIN; and a ground ramp for GROUND_DIVIDER.
+Each comparator delay is counted from the moment at which the model's own
+node reaches the trip point, so that the model repeats the block run's
+isolated edges. The bench then runs the model in Icarus on the 127-bit PRBS
+and with ground triangles of rising slew, and runs the first 40 bits of the
+PRBS through the whole channel at transistor level. The model's largest
+delay over those 40 bits, against the transistors', is the model_tpd row
+(at most 15%).
+
+The model is also held against the whole channel at transistor level on a
+short deck (benches/model_held.sp, an edge every 40 ns) with triangles held
+400 ns each way at 20 and 500 V/µs, which model/model_held.sv repeats. The
+figures compared, and their tolerances, are given below. Each is the largest
+error over both slopes and both slews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 42 14 44
+
+   * - Figure
+     - Tolerance
+     - Basis
+   * - tap's move at the end of each slope
+     - 0.5 mV
+     - one lane's current falls between two points of the tap curve's
+       0.3 mA grid, where the curve bends
+   * - node pair's and replica pair's common mode at the end of each slope
+     - 5 mV each
+     - ngspice's relative tolerance on a node near 2.3 V (about 2.3 mV), the
+       tap's tolerance, and GROUND_DIVIDER read at one slew
+   * - worst delay from data_in to a comparator during each triangle
+     - 0.3 ns
+     - the model's first-order node pulse, read from the solver's time
+       points, about 10% of the 1.7 to 3.5 ns delays
+
+The model's erring slew (erring_slew_v_per_us) is a figure of the model
+alone, found by bisection on the model's own PRBS with the triangle held
+400 ns each way. It is not compared with the transistors by multiples,
+because triangles at such slews reach peaks of hundreds of volts, where the
+solver's relative tolerance on the transmit side exceeds the logic swing.
 
 .. include:: datasheet_tables.rst
    :start-after: .. model-start
    :end-before: .. model-end
 
 The defaults of channel_model.sv are the typical corner's. TRIP_RISE_MV and
-TRIP_FALL_MV are nominal trip distances without mismatch, and VDD_RX_MIN is
-a set value, not a characterised one.
+TRIP_FALL_MV are nominal trip distances without mismatch.
 
 6.3 Use
 -------
@@ -289,7 +348,7 @@ The model is compiled with the RTL and the kit's cell Verilog, for example:
        $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v
 
 A corner is chosen by overriding the parameters of table 6.2 at the
-instance. vdd_tx, vdd_rx and ground_shift are real inputs (volts), which a
+instance (benches/model.py writes them as defparam lines). vdd_tx, vdd_rx and ground_shift are real inputs (volts), which a
 testbench ramps to model power-up and ground transients. The model steps
 its nodes every STEP_NS (10 ps), so a long simulation costs about one
 evaluation of two exponentials per step. model/model_prbs.sv, the bench's

@@ -571,6 +571,11 @@ goes from pass to fail.
        and drawing alike, so LVS still matches.
      - Row ``pattern_errors`` (signoff/receiver.toml): 21 errors at every
        corner.
+   * - tests/faults/missing_compensation.patch
+     - The tap buffer's two Miller capacitors are left out, in schematic
+       and drawing alike, so LVS still matches.
+     - Row ``tap_phase_margin`` (signoff/channel.toml): 12.5° on a
+       patched copy by hand, schematic, against at least 45°.
    * - tests/faults/driver_resistor_length.patch
      - The line driver's edge resistor is ten times too long (205 µm for
        20.5 µm). The model bench takes its parameters from the slower
@@ -589,3 +594,97 @@ goes from pass to fail.
        the clock edge at which pending falls and the flip drops, which
        Icarus resolves to zero width in those views, and which the latch
        removes by construction.
+
+9. Findings of the common-mode headroom review
+==============================================
+
+A ground triangle held 400 ns each way was run on the extracted core as it
+stood before this review. The channel erred between 75 and 100 V/µs at
+slow_cold, while the channel model put its limit at 330 V/µs. The plan was
+then read again for a receive bias that holds a 500 V/µs ramp with four lanes
+on one tap, by reading and hand calculation, and the fixes below were
+simulated before the rows were written. Each finding gives the failing case,
+its fix and what covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by (run)
+   * - 32
+     - The plan counted only a node's move against its replica under a
+       ground ramp. Every barrier's common-mode current returns through the
+       node and replica resistors to the divider tap (about 30 kΩ at
+       slow_cold), so at 100 V/µs the tap went from 1.34 V to 1.83 V and
+       down to 0.88 V, the NMOS input pairs starved, and 66 bits were lost
+       (doc/failures.md, entry 30).
+     - serious
+     - A class-AB buffer holds the tap at 0.6 vdd and sinks and sources
+       four lanes' current. Each replica gets a barrier of its own to the
+       transmit ground, and node and replica resistors are halved to
+       5 kΩ.
+     - Row ``held_ramp`` (500 V/µs) and the tap rows of bench
+       ``tap_bias``. The failing case was run once at slow_cold on the old
+       core and recorded.
+   * - 33
+     - Four lanes' rows repeat one-lane cases of fixed length, about 59 µs
+       over four corners, and would not fit the CI time as first planned.
+     - serious
+     - The four-lane channel's cost is measured on a prefix before any
+       row moves to it. Its triangle and power-up cases become make
+       targets.
+     - Not built yet. The four-lane channel stands in signoff/pending.
+   * - 34
+     - Idle lanes share clock_tx and reset_tx_n, so they refresh on one
+       clock edge. Four true lines then switch together, up to 1.08 pC at
+       3.6 V, which no row excited (1010 aggressors cancel between true
+       and complement lines).
+     - serious
+     - The bias block bench steps four true lines together at the corner's
+       supply and holds the tap's answer and a quiet line's kick.
+     - Rows ``tap_refresh_up``, ``tap_refresh_down``,
+       ``kick_aligned_up`` and ``kick_aligned_down``. The four-lane
+       channel's own idle rows are not built yet.
+   * - 35
+     - A bracket of the transistors at multiples of the model's erring
+       slew reaches triangle peaks of hundreds of volts, where the solver's
+       relative tolerance on the transmit-side nodes exceeds the logic
+       swing, so such a row could pass or fail on the solver.
+     - serious
+     - Model and transistors are compared at fixed slews, 20 and 500 V/µs,
+       on continuous figures. The model's erring slew is printed as a
+       figure of the model alone.
+     - The model's comparison rows (section 7 of the datasheet).
+   * - 36
+     - A lane model that takes the tap's move from its own current moves it
+       a quarter as far as four lanes do.
+     - moderate
+     - The tap is modelled once per shared bias, driven by the summed
+       current of the lanes on it, from a curve of its move against current
+       to twice the four-lane design current in both directions.
+     - The model's tap figures against the transistors on the held ramp.
+   * - 37
+     - A level-shifted input does not reach the range at ss, 2.7 V and
+       −40 °C, and a complementary input changes its trip distance across
+       the range, while the trip rows are taken at the nominal tap alone.
+     - moderate
+     - The NMOS pairs are kept, and the range is moved up to them: the
+       reference sits at 0.6 vdd, so the bottom of the range stays above
+       the pairs' floor. Trip distance and delay are characterised at the
+       bottom, middle and top of the range.
+     - Rows ``trip_*_range`` (30 samples at both slow corners) and
+       ``delay_*`` (every corner).
+   * - 38
+     - The buffer is a feedback amplifier loaded by the 2 pF tap capacitor
+       and every lane's network. Its second pole sits near its unity-gain
+       frequency unless it is compensated for that load.
+     - serious
+     - Miller capacitors of 0.3 pF from the tap to both output gates. The
+       buffer takes its bias from the resistor-fed diode, so no part of it
+       is self-biased and it needs no start-up circuit.
+     - Row ``tap_phase_margin`` (four lanes' load) and the planted fault
+       tests/faults/missing_compensation.patch.

@@ -24,10 +24,15 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 sys.path.insert(0, str(ROOT / "benches"))
 import plot_datasheet as plots  # noqa: E402
-from model import MODEL_PARAMETERS  # noqa: E402
+from model import BIAS_PARAMETERS, MODEL_PARAMETERS  # noqa: E402
 
 MODEL_FIGURES = ["node_pulse_mv", "path_delay_rise_ns", "path_delay_fall_ns", "reference_tpd_ns",
-                 "window_tpd_ns", "tpd_error_pct", "tpd_ns", "pwd_ns", "erring_slew_v_per_us"]
+                 "window_tpd_ns", "tpd_error_pct", "tpd_ns", "pwd_ns", "erring_slew_v_per_us",
+                 "held_error_tap_mv", "held_error_nodes_mv", "held_error_replicas_mv", "held_error_compare_ns"]
+# the bias parameters that are single values; the tap curve and the delay
+# table across the input range are plotted, not tabled
+BIAS_SHOWN = [(name, figure) for name, figure in BIAS_PARAMETERS
+              if not name.startswith(("TAP_MOVE_", "COMPARE_EXTRA_"))]
 MODEL_OWN = {"tpd_ns", "pwd_ns", "errors", "erring_slew_v_per_us"}
 NOISE_FIGURES = ["input_noise_uv", "gain_db", "load_noise_pct", "pair_noise_pct", "line_resistor_noise_pct"]
 FIXED_SOURCES = {"logic_bench": "Icarus", "logic_reset": "Icarus",
@@ -367,11 +372,11 @@ def corner_logs(bench, corners, log, names, expected=()):
 
 
 def model_table(run, rows, points_of, corners):
-    figures = [figure for _, figure in MODEL_PARAMETERS] + MODEL_FIGURES
+    figures = [figure for _, figure in MODEL_PARAMETERS + BIAS_SHOWN] + MODEL_FIGURES
     expected = {corner for row in rows if row["figure"].startswith("model.")
                 for corner, _ in points_of[row["name"]]}
     logs, folders = corner_logs(run / "spec" / "model", corners, "command.log", figures, expected)
-    names = [name for name, _ in MODEL_PARAMETERS] + MODEL_FIGURES
+    names = [name for name, _ in MODEL_PARAMETERS + BIAS_SHOWN] + MODEL_FIGURES
     lines = [[f"``{name}``"] + [number(logs[corner][figure], figure) if logs[corner] else NOT_MEASURED
                                 for corner in corners]
              for name, figure in zip(names, figures)]

@@ -107,9 +107,23 @@ def netlist(folders):
     return kinds.pop()
 
 
+def shown(path):
+    """The path as the repository names it: relative to this checkout, or from
+    its build folder where the run was made in another clone."""
+    resolved = pathlib.Path(path).resolve()
+    try:
+        return resolved.relative_to(ROOT)
+    except ValueError:
+        parts = resolved.parts
+        if "build" in parts:
+            last = len(parts) - 1 - parts[::-1].index("build")
+            return pathlib.Path(*parts[last:])
+        return pathlib.Path(resolved.name)
+
+
 def stamp(path):
     moment = datetime.datetime.fromtimestamp(path.stat().st_mtime, datetime.timezone.utc)
-    return f"{path}, written {moment:%Y-%m-%d %H:%M} UTC"
+    return f"{shown(path)}, written {moment:%Y-%m-%d %H:%M} UTC"
 
 
 # -----------------------------------------------------------------------------

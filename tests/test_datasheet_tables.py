@@ -159,7 +159,11 @@ class KnownAnswer(unittest.TestCase):
                     "CELEMENT_FALL_NS": "0.850", "SET_DELAY_NS": "1.27", "node_pulse_mv": "624",
                     "path_delay_rise_ns": "2.86", "path_delay_fall_ns": "2.92", "reference_tpd_ns": "3.00",
                     "window_tpd_ns": "2.97", "tpd_error_pct": "1.05", "tpd_ns": "2.97", "pwd_ns": "0.120",
-                    "erring_slew_v_per_us": "850"}
+                    "erring_slew_v_per_us": "850", "GROUND_DIVIDER": "0.189", "LINE_R_KOHM": "4.39",
+                    "TAP_SHARE": "0.597", "TAP_SPIKE_OHM": "204", "TAP_SPIKE_NS": "1.67",
+                    "COMPARE_FLOOR_V": "-0.900", "COMPARE_CEILING_V": "0.600", "VDD_RX_MIN": "1.20",
+                    "held_error_tap_mv": "0.0310", "held_error_nodes_mv": "0.460",
+                    "held_error_replicas_mv": "0.460", "held_error_compare_ns": "0.0530"}
         self.assertEqual({name: cells[1] for name, cells in self.model.items() if name != "Parameter"}, expected)
         for cells in list(self.model.values())[1:]:
             self.assertEqual((cells[0], cells[2]), ("not measured", "not measured"))

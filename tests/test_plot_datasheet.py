@@ -278,5 +278,32 @@ class Folders(unittest.TestCase):
         self.assertEqual(list(out.iterdir()), [])
 
 
+# -----------------------------------------------------------------------------
+# Footers
+# -----------------------------------------------------------------------------
+
+class Footers(unittest.TestCase):
+
+    def test_path_in_this_checkout_is_relative(self):
+        inside = plots.ROOT / "build" / "signoff" / "channel" / "spec" / "prbs" / "typical" / "bits.dat"
+        self.assertEqual(plots.shown(inside), pathlib.Path("build/signoff/channel/spec/prbs/typical/bits.dat"))
+
+    def test_path_in_another_clone_starts_at_its_build_folder(self):
+        other = pathlib.Path("/elsewhere/clone/build/signoff/channel/spec/kick/typical/kick.dat")
+        self.assertEqual(plots.shown(other), pathlib.Path("build/signoff/channel/spec/kick/typical/kick.dat"))
+
+    def test_path_with_no_build_folder_keeps_its_name_alone(self):
+        self.assertEqual(plots.shown(pathlib.Path("/elsewhere/settle.dat")), pathlib.Path("settle.dat"))
+
+    def test_stamp_names_no_absolute_path(self):
+        with tempfile.TemporaryDirectory() as folder:
+            data = pathlib.Path(folder) / "build" / "bits.dat"
+            data.parent.mkdir()
+            data.write_text("time\n")
+            text = plots.stamp(data)
+        self.assertTrue(text.startswith("build/bits.dat, written "), text)
+        self.assertNotIn(folder, text)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -1,6 +1,6 @@
 # sumcoupler
 
-sumcoupler is a capacitive isolation channel for IHP SG13G2. It carries a 100 Mb/s bitstream from an isolated modulator to a receiver on another supply and ground. Data is sent differentially on a true and a complement line, each through two 150 fF cap_cmim capacitors in series. Each receiving node has its own hysteretic comparator, referenced to a replica node, and a static C-element recombines the two comparators. A common-mode ground transient pushes both comparators the same way, so the C-element inputs disagree and its output holds. The receiving nodes are biased by rhigh resistors to a mid-supply divider rather than by device leakage, so the high-pass corner follows the kit's R and C. A refresh encoder on the transmit side and a watchdog on the receive side give the output a defined state after power-up or a lost edge.
+sumcoupler is a capacitive isolation channel for IHP SG13G2. It carries a 100 Mb/s bitstream from an isolated modulator to a receiver on another supply and ground. Data is sent differentially on a true and a complement line, each through two 150 fF cap_cmim capacitors in series. Each receiving node has its own hysteretic comparator, referenced to a replica node, and a static C-element recombines the two comparators. A common-mode ground transient pushes both comparators the same way, so the C-element inputs disagree and its output holds. The receiving nodes and replicas are biased by 5 kΩ rhigh resistors from a tap rather than by device leakage, so the high-pass corner follows the kit's R and C. A class-AB buffer holds the tap at 0.6 vdd from an rhigh divider, and it sinks and sources the common-mode current of four lanes, so a ground ramp held for 400 ns does not move the comparators' inputs out of their range. Each replica has a barrier of its own returned to the transmit ground, so a ground ramp moves node and replica alike. A refresh encoder on the transmit side and a watchdog on the receive side give the output a defined state after power-up or a lost edge.
 
 The datasheet, with the electrical characteristics over the four corners, the timing of refresh and watchdog, the channel model's parameters and the typical performance plots, is doc/datasheet.rst.
 
@@ -16,7 +16,7 @@ The datasheet, with the electrical characteristics over the four corners, the ti
                                         comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
 ```
 
-Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice (tx_schmitt, the line inverters and muxes, level shifters and drivers), receiver_core.spice (barrier, rx_bias, both comparators and the C-element with its buffer, the part of the receiver that is drawn), receiver.spice (the core with rx_monitor and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys. tx_refresh holds its control (tx_control) and, at its top, the line cells that data passes through.
+Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice (tx_schmitt, the line inverters and muxes, level shifters and drivers), receiver_core.spice (barrier with its replica barriers, rx_bias with the tap buffer, both comparators and the C-element with its buffer, the part of the receiver that is drawn), receiver.spice (the core with rx_monitor and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys. tx_refresh holds its control (tx_control) and, at its top, the line cells that data passes through.
 
 The channel netlist takes the sequential logic of both sides (tx_control and rx_watchdog) as one block, channel_logic, of which a deck includes one of two views. In logic_events.spice the synthesised gate netlists run event-driven in Icarus, inside ngspice through one d_cosim instance (logic/channel_logic.sv, compiled by `make logic`). Each input reaches its bridge through a kit buffer, each output leaves through a kit buffer on its side's logic rail, and every bridge reads and drives against its own side's ground. In logic_cells.spice the same netlists are the kit's cells at transistor level. Every channel deck runs the event-driven view, except supply_current, which counts the logic rails' current with the kit cells at typical. No bridge stands in the data path: data_in to data_out is transistors in both views.
 
@@ -86,11 +86,13 @@ Every "timestep too small" stop of the earlier runs began where a latch regenera
 
 ## 4. Layout
 
-The receiver core (barrier, rx_bias, both comparators and the C-element with its buffer) is drawn by layout/receiver_core.py from the kit's PCells, with every wire drawn as an explicit path. It measures 112.5 µm by 129.7 µm. The passive array runs across the top, with the 2 pF tap capacitor at the centre and the barrier and node capacitors of each line beside it. Comparator p and comparator n sit below it, mirrored about the centre line, with the C-element between them. Line n is the mirror image of line p throughout.
+The receiver core (barrier with its replica barriers, rx_bias with the tap buffer, both comparators and the C-element with its buffer) is drawn by layout/receiver_core.py from the kit's PCells, with every wire drawn as an explicit path. It measures 112.5 µm by 169.9 µm. The passive array runs across the top, with the 2 pF tap capacitor at the centre and, beside it, the barrier pair, the replica barrier pair and the node and replica capacitors of each line. The line resistors and the divider lie below it, then the tap buffer, and comparator p and comparator n sit at the bottom, mirrored about the centre line, with the C-element between them. Line n is the mirror image of line p throughout.
 
-Matching is drawn where the kick and the trip points depend on it. Each comparator's input pair is a common-centroid row (A B B A, with dummies at the ends), its latch pair is the same row directly below, and its load resistors are halves placed A B B A over their drains. Each comparator has a ptap guard ring, and its PMOS sit in an ntap ring. The node and replica resistors of each line lie side by side between dummies. The node and replica capacitors of each line form one column pair, every capacitor with its top plate (TopMetal1) on the node or replica and its bottom plate (Metal5) on vss or the barrier's middle node, and a grounded TopMetal1 shield stands beside each pair.
+Matching is drawn where the kick and the trip points depend on it. Each comparator's input pair is a common-centroid row (A B B A, with dummies at the ends), its latch pair is the same row directly below, and its load resistors are halves placed A B B A over their drains. Each comparator has a ptap guard ring, and its PMOS sit in an ntap ring. The node and replica resistors of each line lie side by side between dummies. The node and replica capacitors of each line form one column pair, and the replica barrier pair is drawn exactly as the line's barrier pair beside it, every capacitor with its top plate (TopMetal1) on the node, the replica or the transmit side and its bottom plate (Metal5) on vss or a barrier's middle node. A grounded TopMetal1 shield stands beside each pair. The extraction gives node_p 21.8 fF and replica_p 20.3 fF of wiring, and line n the same. The tap buffer's NMOS sit in a ptap ring and its PMOS in an ntap ring, with a Metal3 channel of its nets between them. Its input pair and its mirror are each one A B B A row, and each translinear copy sits directly above the output device that it copies. Its two Miller capacitors and the reference capacitor are drawn over its transistors.
 
-Every port is labelled on metal in the top cell: tx_p and tx_n on TopMetal1 at the top edge, node_p, node_n, replica_p, replica_n and vdd on Metal3 in the channel above the comparators, and monitor_in_p, monitor_in_n, set and data_out on Metal4 at the bottom edge. signoff/receiver.toml holds the drawn core to the kit's DRC deck, to LVS against circuits/receiver_core.spice and to a 32-bit PRBS fed to its transmit plates through the driver's edge resistor. signoff/channel.toml simulates every channel deck with Magic's capacitance extraction of it.
+Every port is labelled on metal in the top cell: tx_p, tx_n and tx_ground on TopMetal1 at the top edge, node_p, node_n, replica_p, replica_n, tap and vdd on Metal3 in the channel above the comparators, and monitor_in_p, monitor_in_n, set and data_out on Metal4 at the bottom edge. The two replica barriers' transmit plates are joined to tx_ground by a Metal5 bar that passes under the tx_p and tx_n risers, which adds a little capacitance between those transmit-side nets, the same on both lines. signoff/receiver.toml holds the drawn core to the kit's DRC deck, to LVS against circuits/receiver_core.spice and to a 32-bit PRBS fed to its transmit plates through the driver's edge resistor. signoff/channel.toml simulates every channel deck with Magic's capacitance extraction of it.
+
+The extraction holds 19 nets that carry no device, each of 2 to 8 fF to the substrate. Each was traced by the coordinates in its name to the lower-left corner of an rhigh body: the eight halves of the comparators' load resistors (about 6 fF each), the eight line and dummy resistors (2.1 fF each), and the tail bias and divider resistors (4.1 to 7.6 fF). Magic keeps each rhigh body, the poly under its salicide block, on a node of its own, so the body's capacitance to the substrate is not shared between the resistor's two ends. They cannot be drawn away, and the extraction leaves a few fF off each resistor's ends (about 3 fF on each comparator load node).
 
 ![Receiver core layout](doc/plots/receiver_core_layout.png)
 
@@ -106,9 +108,14 @@ Run the tests (known-answer tests of the measurements, the model bench and the d
 
     make test
 
-Run the channel model's bench at one corner: block runs on the extracted core, the model's parameters, the model on the PRBS and the first 40 bits through the transistors:
+Run the channel model's bench at one corner: block runs on the extracted core (path, trip points, C-element, the tap's move against current, the comparators' delay across the input range, the receive supply's power-up), the model's parameters, the model on the PRBS, the first 40 bits through the transistors, and model and transistors through triangles held 400 ns each way at 20 and 500 V/µs:
 
     signoff sim signoff/channel.toml model --corner typical
+
+Run the block benches of the receive bias at every corner (the tap's move under four lanes' ramp and refresh currents, its output impedance, the buffer's phase margin) and the comparators' delay across the input range:
+
+    signoff sim signoff/channel.toml tap_bias tap_loop
+    signoff sim signoff/channel.toml comparator_delay
 
 Run the stock OpenROAD flow of each logic block and print its slacks at slow and fast and its violations (everything stays in build/flow):
 

@@ -151,3 +151,7 @@ With data declared as a clock from the start of the flow, the tree builder gave 
 ## 29. Logic flows: gates taken for clock gates
 
 The timer took the gates that form pending, which open the abort latches, for clock gates, and reported −6.7 ns of clock-gating hold on the synthesised netlist. Clock-gate inference is now turned off on the cells that feed the latch gates. The SDC that the flow writes drops that setting, so the block's own SDC is read again before global routing and by each timing session.
+
+## 30. A held ground ramp moved the shared tap out of the comparators' range
+
+The plan counted only the node's move against its replica under a ground ramp (R·C_s·S, about 0.1 V at 100 V/µs). It missed the tap. Every barrier's common-mode current returns through the node and replica resistors to the divider tap, whose Thevenin resistance was 20.5 kΩ at typical and about 30 kΩ with wcs rhigh at −40 °C, so the tap, and with it every node and replica, followed the ramp. The held_ramp deck (127-bit PRBS with a triangle held 400 ns each way, 100 ns into the PRBS) was run at slow_cold at 100 V/µs on the extracted core as it stood on 24 December 2026 (`signoff sim signoff/channel.toml held_ramp --corner slow_cold --at ground_slew=100`, then rerun by hand in its run folder with the tap, nodes, replicas and comparator outputs saved). The tap moved from 1.337 V at rest to 1.828 V at the end of the rising slope (40 V of transmit ground) and down to 0.880 V at the end of the falling one. Delays stayed near 5.5 ns until 260 ns into the falling slope, when the tap had fallen below about 1.0 V. There the NMOS input pairs starved their tails, a data edge 660 ns into the triangle took 8.2 ns, and edges from 690 ns on took 86 to 166 ns. The run had 66 bit errors and a tpd of 166 ns. The fix is a buffered tap at 0.6 vdd that sinks and sources four lanes' current, replica barriers, and node and replica resistors of half the length (circuits/rx_bias.spice, circuits/tap_buffer.spice, circuits/barrier.spice, doc/design_review.rst section 9).
