@@ -409,15 +409,25 @@ level with the receiver core extracted and the rest as schematic.
    Trip distances of both comparators, 30 mismatch samples at the slow
    corners.
 
+.. figure:: plots/datasheet_bias.png
+
+   The tap's move against the current into it, and the comparators' added
+   delay across the input range, as the model bench reads them from block
+   runs of the extracted core at each corner.
+
 10. Layout
 ==========
 
-The receiver core measures 112.5 µm by 129.7 µm. The passive array runs
-across the top, with the 2 pF tap capacitor at the centre, and the two
-comparators sit below it, mirrored about the centre line, with the C-element
-between them. Each comparator's input pair, latch pair and load resistors
-are common-centroid rows. The transmit plates (tx_p, tx_n) are labelled on
-TopMetal1 at the top edge. The core passes the kit's DRC deck and LVS
+The receiver core measures 112.5 µm by 169.9 µm. The passive array runs
+across the top, with the 2 pF tap capacitor at the centre and each line's
+barrier pair, replica barrier pair and node and replica capacitors beside
+it. The line resistors and the divider lie below it, then the tap buffer,
+and the two comparators sit at the bottom, mirrored about the centre line,
+with the C-element between them. Each comparator's input pair, latch pair
+and load resistors are common-centroid rows, and so are the tap buffer's
+input pair and mirror. The transmit plates (tx_p, tx_n) and the replica
+barriers' transmit plates (tx_ground) are labelled on TopMetal1 at the top
+edge. The core passes the kit's DRC deck and LVS
 against circuits/receiver_core.spice (signoff/receiver.toml).
 
 .. figure:: plots/receiver_core_layout.png

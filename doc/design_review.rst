@@ -688,3 +688,14 @@ its fix and what covers it.
        is self-biased and it needs no start-up circuit.
      - Row ``tap_phase_margin`` (four lanes' load) and the planted fault
        tests/faults/missing_compensation.patch.
+   * - 39
+     - With four lanes the triangle's peak reverses 600 µA into the tap at
+       once, and before the buffer answers the tap dips 0.15 to 0.32 V. A
+       node then sits up to 0.53 V below the tap's rest at slow_cold, past
+       a range of tap ± 0.45 V that counted only the held move.
+     - The input range is taken as tap ± 0.6 V (the node's own 0.3 V and
+       the four-lane dip), and the comparators are characterised there.
+       The dip is left for the four-lane work to shrink (a larger tap
+       capacitor or a faster buffer).
+     - Rows ``tap_input_below`` and ``tap_input_above`` (bench
+       ``tap_bias``), ``trip_*_range`` and ``delay_*`` at ±0.6 V.

@@ -29,6 +29,8 @@ TRIPS = ["trip_p_rise", "trip_p_fall", "trip_n_rise", "trip_n_fall"]
 BITRATE = 1e8
 GROUND_SLEW = 20
 GROUND = "v(vss_tx)"
+TAP_LEVELS, TAP_STEP_MA = 9, 0.3          # benches/model.py: tap curve from -1.2 mA
+RANGE_LEVELS, RANGE_LOW_V, RANGE_PITCH_V = 11, -0.9, 0.15
 EXTRACTED = "extracted receiver core, rest schematic"
 SCHEMATIC = "schematic"
 
@@ -377,6 +379,33 @@ def load_trips(run, limit_rows, limits_path):
             "netlist": netlist(folders), "stamp": f"{bench}/*/run.log and {stamp(path)}"}
 
 
+def load_bias(run):
+    """The tap's move against current and the comparators' added delay across
+    the input common mode, as the model bench read them at each corner."""
+    bench = run / "spec" / "model"
+    tap_names = [f"tap_move_{level}_mv" for level in range(TAP_LEVELS)]
+    range_names = [f"compare_extra_{level}_ns" for level in range(RANGE_LEVELS)]
+    curves, folders = {}, []
+    for corner in CORNERS:
+        folder = bench / corner
+        if not folder.is_dir():
+            raise PlotError(f"{folder}: no such folder")
+        folders.append(folder)
+        log = read_printed(folder / "command.log", tap_names + range_names + ["compare_floor_v", "compare_ceiling_v"])
+        floor, ceiling = log["compare_floor_v"], log["compare_ceiling_v"]
+        if not RANGE_LOW_V - 1e-9 <= floor <= 0 <= ceiling <= RANGE_LOW_V + (RANGE_LEVELS - 1) * RANGE_PITCH_V + 1e-9:
+            raise PlotError(f"{folder / 'command.log'}: the span {floor:g} V to {ceiling:g} V is off the levels")
+        levels = [RANGE_LOW_V + level * RANGE_PITCH_V for level in range(RANGE_LEVELS)]
+        inside = [(level, log[name]) for level, name in zip(levels, range_names) if floor - 1e-9 <= level <= ceiling + 1e-9]
+        curves[corner] = {
+            "current_ma": [(level - (TAP_LEVELS - 1) / 2) * TAP_STEP_MA for level in range(TAP_LEVELS)],
+            "move_mv": [log[name] for name in tap_names],
+            "common_v": [level for level, _ in inside],
+            "extra_ns": [extra for _, extra in inside],
+        }
+    return {"curves": curves, "netlist": netlist(folders), "stamp": f"{shown(bench)}/*/command.log"}
+
+
 # -----------------------------------------------------------------------------
 # Drawing
 # -----------------------------------------------------------------------------
@@ -546,6 +575,24 @@ def draw_trips(plot, trips, path):
     finish(figure, plot, path)
 
 
+def draw_bias(plot, bias, path):
+    figure, (tap, delay) = new_figure(plot, 1, 2, "Receive bias: the tap against its current, and the "
+                                      "comparators across the input range", bias["netlist"], bias["stamp"])
+    for corner in CORNERS:
+        curve = bias["curves"][corner]
+        tap.plot(curve["current_ma"], curve["move_mv"], marker="o", markersize=3, label=corner)
+        delay.plot(curve["common_v"], curve["extra_ns"], marker="o", markersize=3, label=corner)
+    tap.set_xlabel("current into the tap (mA)")
+    tap.set_ylabel("tap's move from rest (mV)")
+    tap.axvspan(-0.6, 0.6, color="grey", alpha=0.12, label="four lanes at 500 V/µs")
+    delay.set_xlabel("replicas' common mode against the tap's rest (V)")
+    delay.set_ylabel("comparator delay added (ns)")
+    for axis in (tap, delay):
+        axis.grid(alpha=0.3)
+        axis.legend(loc="best")
+    finish(figure, plot, path)
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
@@ -570,6 +617,7 @@ def main(arguments):
             "datasheet_powerup.png": (draw_powerup, load_powerup(options.run, typical)),
             "datasheet_ground_triangle.png": (draw_ground, load_ground(options.ground_run or options.run, typical)),
             "datasheet_trip_distances.png": (draw_trips, load_trips(options.run, limit_rows, options.limits)),
+            "datasheet_bias.png": (draw_bias, load_bias(options.run)),
         }
 
         plot = pyplot()

@@ -305,5 +305,71 @@ class Footers(unittest.TestCase):
         self.assertNotIn(folder, text)
 
 
+# -----------------------------------------------------------------------------
+# Bias plot inputs
+# -----------------------------------------------------------------------------
+
+def bias_log(floor=-0.6, ceiling=0.6, skip=None, extra=None):
+    lines = []
+    for level in range(9):
+        lines.append(f"tap_move_{level}_mv = {(level - 4) * 1.5 + (0.25 if level > 4 else 0.0)}")
+    for level in range(11):
+        lines.append(f"compare_extra_{level}_ns = {0.05 * (6 - level)}")
+    lines += [f"compare_floor_v = {floor}", f"compare_ceiling_v = {ceiling}"]
+    if extra:
+        lines.append(extra)
+    return "\n".join(line for line in lines if not (skip and line.startswith(skip))) + "\n"
+
+
+class BiasInputs(unittest.TestCase):
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.root = pathlib.Path(self.folder.name)
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def make(self, **options):
+        bench = make_folders(self.root / "spec" / "model", plots.CORNERS, EXTRACTED_CELLS)
+        for corner in plots.CORNERS:
+            (bench / corner / "command.log").write_text(bias_log(**options))
+        return self.root
+
+    def test_known_answer(self):
+        curve = plots.load_bias(self.make())["curves"]["slow_cold"]
+        self.assertEqual([round(value, 9) for value in curve["current_ma"]],
+                         [-1.2, -0.9, -0.6, -0.3, 0.0, 0.3, 0.6, 0.9, 1.2])
+        self.assertEqual(curve["move_mv"][0], -6.0)
+        self.assertEqual(curve["move_mv"][8], 6.25)
+        self.assertEqual([round(value, 9) for value in curve["common_v"]], [-0.6, -0.45, -0.3, -0.15, 0.0, 0.15, 0.3, 0.45, 0.6])
+        self.assertAlmostEqual(curve["extra_ns"][0], 0.2, places=9)
+        self.assertAlmostEqual(curve["extra_ns"][-1], -0.2, places=9)
+
+    def test_span_keeps_only_its_levels(self):
+        curve = plots.load_bias(self.make(floor=-0.3, ceiling=0.15))["curves"]["typical"]
+        self.assertEqual([round(value, 9) for value in curve["common_v"]], [-0.3, -0.15, 0.0, 0.15])
+
+    def test_missing_figure_fails(self):
+        with self.assertRaisesRegex(plots.PlotError, "no tap_move_3_mv"):
+            plots.load_bias(self.make(skip="tap_move_3_mv"))
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaisesRegex(plots.PlotError, "'lots' is not a number"):
+            plots.load_bias(self.make(extra="compare_floor_v = lots"))
+
+    def test_span_off_the_levels_fails(self):
+        with self.assertRaisesRegex(plots.PlotError, "off the levels"):
+            plots.load_bias(self.make(floor=0.3))
+
+    def test_missing_corner_fails(self):
+        root = self.make()
+        for item in (root / "spec" / "model" / "fast_cold").iterdir():
+            item.unlink()
+        (root / "spec" / "model" / "fast_cold").rmdir()
+        with self.assertRaisesRegex(plots.PlotError, "fast_cold: no such folder"):
+            plots.load_bias(root)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -197,3 +197,22 @@ Of a model run, the 0.87 µs channel deck of 40 PRBS bits is most of the time. T
 ### 5.1 Attempt 9, the CI run of commit a74f5cb
 
 `.ci/run` on a clean clone of commit a74f5cb with an empty HOME (24 December 2026) took 22.7 minutes of wall time and 160 minutes of user time, and both configurations ended in SIGNOFF PASS. In `signoff run signoff/channel.toml`, the spec group took 1212 s and the two faults 92 s. The whole run took less than attempt 8 (23.3 minutes), although it added the model at four corners, the logic bench around the model, both flows and the two faults, which fits the spread of this machine's speed between runs (section 2). The runs of each deck were not read one by one for this attempt.
+
+## 6. The held ramp, the receive bias and the model's comparison
+
+Each new bench was timed by `signoff sim` in the working tree on 24 December 2026 before it went into CI, with other work on the machine. The figures are minutes of one thread, from the deck's own CPU reading where it prints one and from run times otherwise.
+
+| Bench | View | Runs | Simulated per run | Cost |
+|---|---|---|---|---|
+| held_ramp, 500 V/µs | schematic | 4 corners together | 1.74 µs | 0.81 to 0.87 min/µs |
+| held_ramp, 500 V/µs | extracted | 4 corners together, 4 more runs on the machine | 1.74 µs | 1.99 to 2.25 min/µs |
+| tap_bias | schematic | 4 | 2.2 µs and one .ac | 0.11 to 0.13 min a run |
+| tap_loop | schematic | 4 | two .ac | about 0.04 min a run |
+| comparator_delay | schematic | 12 | 0.6 µs | about 0.12 min a run |
+| comparator, 30 samples at cm_offset −0.45, 0 and +0.45 | schematic | 180, two at a time | 1.9 µs | about 0.17 min a run |
+| model, whole channel in the held deck | extracted | 2 corners together | | 9.6 to 9.9 min a corner, of which 3.4 to 3.5 the held deck |
+| model, logic-free held deck | extracted | 2 corners together | | 7.9 to 8.2 min a corner, of which 0.84 to 0.94 the held deck |
+
+The model's held deck first ran the whole channel with the event-driven logic. Its pattern (an edge every 40 ns) never lets a refresh flip run, so the deck now drives the transmitter's line muxes with their selects low and the receiver core with set low, as the path deck does, at a quarter of the cost. The comparison figures stayed within a few tenths of their tolerances' scale (slow_cold: tap 0.227 and 0.241 mV, replicas 0.380 and 0.346 mV, delay 0.239 and 0.233 ns, whole channel first). The rest of the model bench is its block decks (tap 1.0 min, range 1.0, power-up 1.5, trip, path and C-element 0.7), the Icarus bisection of the erring slew (1.1 min) and the 40-bit channel deck (1.5 min).
+
+The new rows add about 12 minutes of one thread for held_ramp, about 30 for the 120 comparator samples at the range's ends, about 3 for the bias and delay benches, and about 26 for the model at four corners against attempt 9. The planted fault of the driver's resistor reruns the model at the four corners, about 32 minutes of one thread, after the spec group, and its four runs of about 8 minutes set the length of the fault phase.

@@ -155,3 +155,15 @@ The timer took the gates that form pending, which open the abort latches, for cl
 ## 30. A held ground ramp moved the shared tap out of the comparators' range
 
 The plan counted only the node's move against its replica under a ground ramp (R·C_s·S, about 0.1 V at 100 V/µs). It missed the tap. Every barrier's common-mode current returns through the node and replica resistors to the divider tap, whose Thevenin resistance was 20.5 kΩ at typical and about 30 kΩ with wcs rhigh at −40 °C, so the tap, and with it every node and replica, followed the ramp. The held_ramp deck (127-bit PRBS with a triangle held 400 ns each way, 100 ns into the PRBS) was run at slow_cold at 100 V/µs on the extracted core as it stood on 24 December 2026 (`signoff sim signoff/channel.toml held_ramp --corner slow_cold --at ground_slew=100`, then rerun by hand in its run folder with the tap, nodes, replicas and comparator outputs saved). The tap moved from 1.337 V at rest to 1.828 V at the end of the rising slope (40 V of transmit ground) and down to 0.880 V at the end of the falling one. Delays stayed near 5.5 ns until 260 ns into the falling slope, when the tap had fallen below about 1.0 V. There the NMOS input pairs starved their tails, a data edge 660 ns into the triangle took 8.2 ns, and edges from 690 ns on took 86 to 166 ns. The run had 66 bit errors and a tpd of 166 ns. The fix is a buffered tap at 0.6 vdd that sinks and sources four lanes' current, replica barriers, and node and replica resistors of half the length (circuits/rx_bias.spice, circuits/tap_buffer.spice, circuits/barrier.spice, doc/design_review.rst section 9).
+
+## 31. Tap buffer: slewing after the triangle's peak, and a thin phase margin
+
+The tap buffer's first cut had Miller capacitors of 0.5 pF on each output gate and a 20 µA input tail. Driven by scratch current steps of four lanes' ramp current (600 µA reversing to −600 µA at the triangle's peak), the tap recovered from its dip at about 13 mV/ns, slewing for about 25 ns, and Tian's method gave 38° to 48° of phase margin with four lanes' load, because the output pole (about 1.5 mS into the tap capacitor and the lanes' capacitance) sat near the unity-gain frequency. A nulling resistor of 1 to 4 kΩ gained only 2° to 6°. The capacitors are now 0.3 pF with a 40 µA tail, and the output devices' rest current is doubled (translinear copies at 1/16 of the output devices): 52° to 55° at every corner, recovery within about 10 ns.
+
+## 32. Comparator benches ramped about half the supply
+
+The comparator bench and the model's trip deck ramped each node about vdd/2, which was the replicas' level under the old divider. With the tap at 0.6 vdd the replicas sit 0.27 V to 0.36 V higher, beyond the ramp's ±0.2 V span, so the model's trip deck never tripped. Both now ramp each node about its replica: the comparator bench drives the replicas through 50 Ω from a source that follows the tap plus cm_offset, and the model's deck follows the tap.
+
+## 33. Channel model: an edge that could not show a decision counted as undecided
+
+The model bench finds the span in which the comparators decide by sending the model's node pulses at eleven common-mode levels from the tap − 0.9 V upwards. Below the span a comparator holds whatever state it had, so at the first level inside the span one comparator could already sit where the first pulse sends it, and that edge was counted as undecided. At slow_cold and slow_hot on the extracted core the span's floor read −0.45 V, while the same comparator decided the other edge there and the trip and delay benches decided at −0.6 V. An edge whose output already sits at its target before the pulse is now left out, and the floor reads −0.6 V at both slow corners, with 0.30 and 0.39 ns of added delay there.
