@@ -10,6 +10,7 @@ the blocks at that corner, runs model/channel_model.sv in Icarus with the
 parameters found, and prints figures as 'name = value'. Any failed run or
 unreadable result exits non-zero with no figure of the model printed."""
 
+import concurrent.futures
 import math
 import os
 import pathlib
@@ -119,17 +120,25 @@ def spiceinit(folder):
 
 
 def run_deck(name, folder):
+    """Run one deck and return its log's text and the run's CPU seconds."""
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder), PDK="ihp-sg13g2")
-    result = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=environment,
-                            stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder, env=environment,
+                               stdout=subprocess.DEVNULL, stderr=subprocess.STDOUT)
+    _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
     text = log.read_text(errors="replace") if log.exists() else ""
     stopped = [line for line in text.split("\n")
                if re.search(r"^\s*error|timestep too small|simulation\(s\) aborted|run simulation interrupted",
                             line, re.IGNORECASE)]
-    if result.returncode != 0 or stopped:
-        raise ModelError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(stopped[:3])}")
-    return text
+    if process.returncode != 0 or stopped:
+        raise ModelError(f"{name}: ngspice failed ({process.returncode}): {'; '.join(stopped[:3])}")
+    return text, usage.ru_utime + usage.ru_stime
+
+
+def run_decks(names, folder):
+    """Run decks one after another; return the CPU seconds of each."""
+    return {name: run_deck(name, folder)[1] for name in names}
 
 
 def children_seconds():
@@ -676,19 +685,25 @@ def main():
         return 2
 
     figures = {}
+    # Two workers: this one runs the block decks that set the parameters and
+    # then the model; the other runs the three transistor decks that need no
+    # parameter (power-up, the reference PRBS and the held triangles), so a
+    # corner takes about half its time on one thread.
+    second = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     try:
         spiceinit(folder)
         for name in ("model_trip", "model_path", "model_celement", "model_tap", "model_powerup",
                      "model_reference", "model_held"):
             assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp", header, netlist)
+        others = second.submit(run_decks, ("model_powerup", "model_reference", "model_held"), folder)
 
         # blocks
         trip_names = ["trip_p_rise_mv", "trip_p_fall_mv", "trip_n_rise_mv", "trip_n_fall_mv"]
-        trips = printed(run_deck("model_trip", folder), trip_names, "model_trip")
+        trips = printed(run_deck("model_trip", folder)[0], trip_names, "model_trip")
         run_deck("model_path", folder)
         parameters = path_parameters(read_waves(folder / "path.dat"), trips)
         celement_names = ["celement_schematic_rise_ns", "celement_schematic_fall_ns", "set_delay_ns"]
-        parameters.update(printed(run_deck("model_celement", folder), celement_names, "model_celement"))
+        parameters.update(printed(run_deck("model_celement", folder)[0], celement_names, "model_celement"))
         parameters.update(trips)
 
         # tap, input range and receive supply
@@ -701,7 +716,7 @@ def main():
                  parameters={"tap_rest": parameters["tap_rest_v"], "pulse_scale": pulse_scale, "tau": tau, "ramp": ramp})
         run_deck("model_range", folder)
         parameters.update(range_parameters(read_waves(folder / "range.dat"), trips, pulse_scale, tau, ramp))
-        run_deck("model_powerup", folder)
+        seconds = others.result()
         parameters["vdd_rx_min"] = receive_supply_min(read_waves(folder / "powerup.dat"))
 
         # the model on the PRBS
@@ -713,13 +728,9 @@ def main():
         slew = erring_slew(lambda slew: errs_at(folder, slew), unknown > 0 or whole["errors"] > 0)
 
         # the transistors on the first bits
-        run_deck("model_reference", folder)
         reference = measure.bit_stream(read_waves(folder / "reference.dat"), read_info(folder / "reference.info"))[0]
 
         # held ground triangles, transistors and model
-        before = children_seconds()
-        run_deck("model_held", folder)
-        held_seconds = children_seconds() - before
         compile_model(parameters, vdd, folder, "model_held")
         held = held_comparison(held_figures(read_waves(folder / "held.dat")),
                                held_figures(read_waves(run_held_model(folder))))
@@ -738,11 +749,13 @@ def main():
             "erring_slew_v_per_us": slew,
         })
         figures.update(held)
-        figures["held_cpu_minutes"] = held_seconds / 60
+        figures["held_cpu_minutes"] = seconds["model_held"] / 60
         figures["cpu_minutes"] = children_seconds() / 60
     except (ModelError, MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
         return 1
+    finally:
+        second.shutdown(wait=True, cancel_futures=True)
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -693,6 +693,7 @@ its fix and what covers it.
        once, and before the buffer answers the tap dips 0.15 to 0.32 V. A
        node then sits up to 0.53 V below the tap's rest at slow_cold, past
        a range of tap ± 0.45 V that counted only the held move.
+     - moderate
      - The input range is taken as tap ± 0.6 V (the node's own 0.3 V and
        the four-lane dip), and the comparators are characterised there.
        The dip is left for the four-lane work to shrink (a larger tap
