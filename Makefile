@@ -107,15 +107,19 @@ view-%: logic layout
 # LAYOUT_PYTHON must import klayout.db and the kit's PCell library
 LAYOUT_PYTHON ?= python3
 
-layout: build/layout/receiver_core.gds
+LAYOUT_CORES = receiver_core receiver_core_quad
 
-build/layout/receiver_core.gds: layout/receiver_core.py
+layout: $(foreach core,$(LAYOUT_CORES),build/layout/$(core).gds)
+
+build/layout/%.gds: layout/%.py $(wildcard layout/*.py)
 	@mkdir -p build/layout
-	$(LAYOUT_PYTHON) layout/receiver_core.py $@
+	$(LAYOUT_PYTHON) layout/$*.py $@
 
-# doc/plots/receiver_core_layout.png is committed; remade by hand after a change
+# doc/plots/receiver_core_layout.png and receiver_core_quad_layout.png are
+# committed; remade by hand after a change
 layout-plot: layout
 	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/receiver_core.gds doc/plots/receiver_core_layout.png 800
+	$(LAYOUT_PYTHON) scripts/plot_layout.py build/layout/receiver_core_quad.gds doc/plots/receiver_core_quad_layout.png 1600
 
 # -----------------------------------------------------------------------------
 # Measurements and generated stimulus
@@ -158,6 +162,7 @@ PORTS_rx_watchdog = clock reset_n monitor_p monitor_n force_high
 RTL     = logic/tx_control.sv logic/tx_refresh.sv logic/rx_watchdog.sv
 GATES   = $(LOGIC_BUILD)/tx_refresh.v $(LOGIC_BUILD)/rx_watchdog.v
 WRAPPER = logic/channel_logic.sv $(LOGIC_BUILD)/tx_control.v $(LOGIC_BUILD)/rx_watchdog.v
+QUAD_WRAPPER = logic/quad_logic.sv $(LOGIC_BUILD)/tx_control.v $(LOGIC_BUILD)/rx_watchdog.v
 
 IVERILOG = iverilog -g2012 -Wno-timescale -I logic/tests
 VVP      = vvp -n -N
@@ -165,10 +170,11 @@ VVP      = vvp -n -N
 .PHONY: logic logic-test logic-reset
 .SECONDARY: $(addprefix $(LOGIC_BUILD)/,$(addsuffix .json,$(LOGIC_TOPS)))
 
-# transistor-level netlists of every block, and the event-driven view of
-# both sides' sequential logic that the channel decks load into d_cosim
+# transistor-level netlists of every block, and the event-driven views of
+# both sides' sequential logic that the channel decks (one lane and four
+# lanes) load into d_cosim
 logic: $(addprefix $(LOGIC_BUILD)/,$(addsuffix .v,$(LOGIC_TOPS)) $(addsuffix .spice,$(LOGIC_TOPS))) \
-       $(LOGIC_BUILD)/channel_logic.vvp
+       $(LOGIC_BUILD)/channel_logic.vvp $(LOGIC_BUILD)/quad_logic.vvp
 
 .SECONDEXPANSION:
 $(LOGIC_BUILD)/%.v $(LOGIC_BUILD)/%.json: $$(SOURCES_$$*) logic/synth.tcl
@@ -180,6 +186,9 @@ $(LOGIC_BUILD)/%.spice: $(LOGIC_BUILD)/%.json scripts/yosys_to_spice.py
 
 $(LOGIC_BUILD)/channel_logic.vvp: $(WRAPPER)
 	$(IVERILOG) -s channel_logic -o $@ $(WRAPPER) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
+
+$(LOGIC_BUILD)/quad_logic.vvp: $(QUAD_WRAPPER)
+	$(IVERILOG) -s quad_logic -o $@ $(QUAD_WRAPPER) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
 
 # rtl runs the SystemVerilog, gate the synthesised netlists, wrapper the
 # channel decks' event-driven view with the line cells; all on the kit's cell models
@@ -257,17 +266,17 @@ flow-rx:
 # -----------------------------------------------------------------------------
 
 MODEL_TEST_BUILD = build/model_tests
-MODEL_TESTS      = channel pulses
-MODEL_SOURCES    = model/channel_model.sv $(RTL)
+MODEL_TESTS      = channel pulses quad
+MODEL_SOURCES    = model/channel_model.sv model/channel_model_quad.sv $(RTL)
 
 .PHONY: logic-model logic-bench
 
 $(MODEL_TEST_BUILD)/test_%.vvp: model/tests/test_%.sv model/tests/rig.svh $(MODEL_SOURCES)
 	mkdir -p $(MODEL_TEST_BUILD)
-	$(IVERILOG) -I model/tests -o $@ $< $(MODEL_SOURCES) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
+	$(IVERILOG) -I model/tests -s test_$* -o $@ $< $(MODEL_SOURCES) $(KIT_CELLS) 2> $@.log || (cat $@.log; false)
 
-# tx_refresh and rx_watchdog inside the channel model at its defaults, the
-# two testbenches side by side on one core each
+# tx_refresh and rx_watchdog inside the channel model at its defaults, one
+# lane and four lanes on one tap, the testbenches side by side on one core each
 logic-model: $(foreach test,$(MODEL_TESTS),$(MODEL_TEST_BUILD)/test_$(test).vvp)
 	@pids=""; for test in $(MODEL_TESTS); do \
 	    $(VVP) $(MODEL_TEST_BUILD)/test_$$test.vvp > $(MODEL_TEST_BUILD)/test_$$test.log 2>&1 & \
@@ -294,3 +303,30 @@ logic-bench:
 	    echo "logic-bench: $$runs of $(LOGIC_BENCH_RUNS) testbenches reached their failures line" >&2; \
 	    exit 1; \
 	fi
+
+# -----------------------------------------------------------------------------
+# Four-lane cases outside CI
+# -----------------------------------------------------------------------------
+
+# The 20 V/us 10 V triangle with PRBS on every lane, each side's power-up with
+# every lane static, and the aggressor case (lane 0 static while three lanes
+# toggle: its kick, wrong spans and trip points), at every corner; the logs
+# stay in build/quad. They simulate the schematic of the four-lane core until
+# build/layout/receiver_core_quad.gds exists, and the log says which.
+QUAD_VIEW    = $(if $(wildcard build/layout/receiver_core_quad.gds),,--schematic)
+QUAD_JOBS   ?= 3
+QUAD_EXTRA   = ground_ramp_quad powerup_quad aggressor_quad aggressor_trip_quad
+QUAD_AT_ground_ramp_quad    = --at bitrate=1e8 --at ground_slew=20
+QUAD_AT_powerup_quad        = --at ramp_side=0,1 --at data_level=0,1
+QUAD_AT_aggressor_quad      = --at data_level=0,1
+QUAD_AT_aggressor_trip_quad = --at aggressors=0,1
+
+quad-extra: $(addprefix quad-,$(QUAD_EXTRA))
+
+quad-%: logic
+	@mkdir -p build/quad
+	@signoff sim signoff/quad.toml $* -j $(QUAD_JOBS) --corner $(CORNERS) $(QUAD_AT_$*) $(QUAD_VIEW) \
+	    --out build/quad/$* > build/quad/$*.log 2>&1 || { cat build/quad/$*.log; exit 1; }
+	@grep -E "^($*|Not a sign-off)" build/quad/$*.log
+
+.PHONY: quad-extra

@@ -8,7 +8,8 @@ comparator input noise, preamp at the replica level
 * Its output noise from 1 kHz to 10 GHz, past the preamp pole, is referred to
 * the input through the preamp gain at 1 MHz.
 
-.include $ROOT/circuits/rx_bias.spice
+.include $ROOT/circuits/shared_bias.spice
+.include $ROOT/circuits/node_network.spice
 .include $ROOT/circuits/comparator.spice
 
 * supplies
@@ -18,7 +19,8 @@ Vlogic   vdd_logic 0  {vdd_logic}
 * node bias, with its resistors and capacitors as noise sources
 * The input source sits in series with the node, so that the node network's
 * own noise is referred to the input with the comparator's.
-Xbias    node_p node_n replica_p replica_n tap vbias vdd 0 rx_bias
+Xbias    tap vbias vdd 0 shared_bias
+Xnetwork node_p node_n replica_p replica_n tap 0 node_network
 Vin      inp  node_p  dc 0 ac 1
 
 * receiver
@@ -78,7 +80,7 @@ setplot noise1
 let total = integ(onoise_spectrum^2)
 let loads = integ(onoise_n.xcompp.xr1.nr1^2 + onoise_n.xcompp.xr2.nr1^2)
 let pair = integ(onoise_n.xcompp.xm1.nsg13_hv_nmos^2 + onoise_n.xcompp.xm2.nsg13_hv_nmos^2)
-let network = integ(onoise_n.xbias.xrlp.nr1^2 + onoise_n.xbias.xrrp.nr1^2)
+let network = integ(onoise_n.xnetwork.xrlp.nr1^2 + onoise_n.xnetwork.xrrp.nr1^2)
 let load_noise_pct = 100*loads[length(loads)-1]/total[length(total)-1]
 let pair_noise_pct = 100*pair[length(pair)-1]/total[length(total)-1]
 let line_resistor_noise_pct = 100*network[length(network)-1]/total[length(total)-1]

@@ -8,9 +8,13 @@
     measure.py static DATA INFO        wrong_ns, glitches and refresh_gap_ns with data_in static
     measure.py clock_stop DATA INFO    force-high timing after clock_tx stops
     measure.py kick DATA INFO          quiet line's node against its replica
+    measure.py quiet DATA INFO         a static lane's nodes against their replicas, own edges left out
+    measure.py lanes KIND DATA INFO    one of the kinds above on every lane of a multi-lane deck
 
 DATA is an ngspice wrdata file written with wr_singlescale and wr_vecnames.
-INFO holds one 'name value' pair a line. A missing, empty or garbled input
+INFO holds one 'name value' pair a line. For lanes, each lane's columns
+carry its number (data_in0, data_out0, tx_p0, node_p0 and so on) beside the
+shared ones (time, vdd_rx, vdd_tx, tap), and INFO holds 'lanes N'. A missing, empty or garbled input
 is an error (exit 2): no figure is printed for it.
 """
 
@@ -290,24 +294,125 @@ def kick(waves, info):
     return {"kick_mv": worst * 1e3, "lone_edges": lone}
 
 
+def quiet(waves, info):
+    """quiet_kick_mv: the largest |node - replica| of either line from 'from'
+    to 'end', leaving out each line's own edges from 1 ns before to 'guard'
+    after each crossing of half of vdd_tx. own_edges: the edges left out."""
+    names = ["time", "tx_p", "tx_n", "node_p", "replica_p", "node_n", "replica_n", "vdd_tx"]
+    time, tx_p, tx_n, node_p, replica_p, node_n, replica_n, vdd_tx = need(waves, names, "the waveform")
+    start, end, guard = need(info, ["from", "end", "guard"], "the info file")
+    if guard < 0:
+        raise MeasureError("guard must not be negative")
+    if not time[0] <= start < end <= time[-1] + 1e-12:
+        raise MeasureError("from and end must be in order and inside the record")
+    half = vdd_tx[-1] / 2
+    worst, own, judged = 0.0, 0, 0
+    for line, node, replica in ((tx_p, node_p, replica_p), (tx_n, node_n, replica_n)):
+        edges = [at for at, _ in crossings(time, line, half, start - guard) if at <= end]
+        own += sum(1 for at in edges if at >= start)
+        for moment, high, low in zip(time, node, replica):
+            if start <= moment <= end and not any(at - 1e-9 <= moment <= at + guard for at in edges):
+                worst = max(worst, abs(high - low))
+                judged += 1
+    if not judged:
+        raise MeasureError("no quiet moment in the window")
+    return {"quiet_kick_mv": worst * 1e3, "own_edges": own}
+
+
+def lane_current(quad, one_lane, count=4):
+    """per_lane_ma: a lane's share of the analog supplies of a multi-lane
+    deck whose logic runs event-driven, plus the logic rails of a one-lane
+    deck whose logic is kit cells (its total less its analog supplies)."""
+    vdd_tx, vdd_rx = need(quad, ["vdd_tx_ma", "vdd_rx_ma"], "the four-lane deck's figures")
+    total, one_tx, one_rx = need(one_lane, ["total_ma", "vdd_tx_ma", "vdd_rx_ma"], "the one-lane deck's figures")
+    values = [vdd_tx, vdd_rx, total, one_tx, one_rx]
+    if any(not math.isfinite(value) or value <= 0 for value in values):
+        raise MeasureError("every supply current must be a positive number")
+    logic = total - one_tx - one_rx
+    if logic <= 0:
+        raise MeasureError("the one-lane deck's total is not above its analog supplies")
+    share = (vdd_tx + vdd_rx) / count
+    return {"per_lane_ma": share + logic, "analog_share_ma": share, "logic_rails_ma": logic}
+
+
+# -----------------------------------------------------------------------------
+# Lanes
+# -----------------------------------------------------------------------------
+
+SHARED_COLUMNS = ("time", "vdd_rx", "vdd_tx", "tap")
+SUMMED = ("errors", "glitches", "wrong_ns", "wrong_spans", "edges", "lone_edges", "refresh_edges", "own_edges")
+
+
+def tap_move(waves, info):
+    """tap_move_mv: the largest |tap - tap at 'from'| from 'from' to 'end'."""
+    time, tap = need(waves, ["time", "tap"], "the waveform")
+    start, end = need(info, ["from", "end"], "the info file")
+    if time[-1] < end - 1e-12:
+        raise MeasureError("the record ends before the judged window")
+    rest = value_at(time, tap, start)
+    if rest is None:
+        raise MeasureError("the tap is not in the record at 'from'")
+    moves = [abs(level - rest) for moment, level in zip(time, tap) if start <= moment <= end]
+    return {"tap_move_mv": max(moves) * 1e3}
+
+
+def lanes(kind, waves, info):
+    """The kind's figures for every lane: counts summed, the rest the worst
+    (largest) of the lanes, and each lane's own with a _laneN suffix."""
+    if kind not in KINDS:
+        raise MeasureError(f"no kind {kind}")
+    count = need(info, ["lanes"], "the info file")[0]
+    if count != int(count) or count < 1:
+        raise MeasureError("lanes must be a whole number from 1")
+    shared = {name: waves[name] for name in SHARED_COLUMNS if name in waves}
+    combined, own = {}, {}
+    for lane in range(int(count)):
+        suffix = str(lane)
+        columns = {name[:-len(suffix)]: wave for name, wave in waves.items()
+                   if name.endswith(suffix) and name[:-len(suffix)] and not name[-len(suffix) - 1].isdigit()}
+        if not columns:
+            raise MeasureError(f"the waveform has no column of lane {lane}")
+        result = KINDS[kind](dict(shared, **columns), info)
+        figures = result[0] if kind == "bits" else result
+        for name, value in figures.items():
+            own[f"{name}_lane{lane}"] = value
+            if name in SUMMED:
+                combined[name] = combined.get(name, 0) + value
+            else:
+                combined[name] = max(combined.get(name, value), value)
+    if "tap" in waves and "end" in info and "from" in info:
+        combined.update(tap_move(waves, info))
+    combined.update(own)
+    return combined
+
+
 # -----------------------------------------------------------------------------
 # Command line
 # -----------------------------------------------------------------------------
 
-KINDS = {"bits": bit_stream, "settle": settle, "static": static, "clock_stop": clock_stop, "kick": kick}
+KINDS = {"bits": bit_stream, "settle": settle, "static": static, "clock_stop": clock_stop, "kick": kick,
+         "quiet": quiet}
 
 
 def main(arguments):
-    if len(arguments) != 3 or arguments[0] not in KINDS:
+    if arguments[:1] == ["lanes"] and len(arguments) == 4 and arguments[1] in KINDS:
+        kind, data, info = arguments[1:]
+        try:
+            figures, table = lanes(kind, read_waves(data), read_info(info)), {}
+        except MeasureError as error:
+            print(f"measure.py: {error}", file=sys.stderr)
+            return 2
+    elif len(arguments) == 3 and arguments[0] in KINDS:
+        kind, data, info = arguments
+        try:
+            result = KINDS[kind](read_waves(data), read_info(info))
+        except MeasureError as error:
+            print(f"measure.py: {error}", file=sys.stderr)
+            return 2
+        figures, table = result if kind == "bits" else (result, {})
+    else:
         print(__doc__, file=sys.stderr)
         return 2
-    kind, data, info = arguments
-    try:
-        result = KINDS[kind](read_waves(data), read_info(info))
-    except MeasureError as error:
-        print(f"measure.py: {error}", file=sys.stderr)
-        return 2
-    figures, table = result if kind == "bits" else (result, {})
     for (run, direction), delay in sorted(table.items()):
         print(f"delay_after_run_{run}_{'rise' if direction > 0 else 'fall'}_ns = {delay * 1e9:.4f}")
     for name, value in figures.items():

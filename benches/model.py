@@ -7,8 +7,11 @@
 The command of bench model. It runs in the project's root with signoff's
 SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_VDD set, simulates
 the blocks at that corner, runs model/channel_model.sv in Icarus with the
-parameters found, and prints figures as 'name = value'. Any failed run or
-unreadable result exits non-zero with no figure of the model printed."""
+parameters found, and prints figures as 'name = value'. A failed block run
+or unreadable result exits non-zero with no figure printed. A failed run of
+one of the two comparison decks (the reference PRBS and the held triangles)
+leaves out only the figures that it feeds, with the reason on stderr, so that
+their rows read as not measured."""
 
 import concurrent.futures
 import math
@@ -26,7 +29,7 @@ from measure import MeasureError, crossings, need, read_info, read_waves, value_
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 # the model's own sources, and the RTL that it instantiates
-MODEL_SOURCES = ["model/channel_model.sv",
+MODEL_SOURCES = ["model/channel_model.sv", "model/channel_model_quad.sv",
                  "logic/tx_control.sv", "logic/tx_refresh.sv", "logic/rx_watchdog.sv"]
 KIT_VERILOG = ["ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_stdcell.v",
                "ihp-sg13g2/libs.ref/sg13g2_stdcell/verilog/sg13g2_udp.v"]
@@ -136,9 +139,19 @@ def run_deck(name, folder):
     return text, usage.ru_utime + usage.ru_stime
 
 
-def run_decks(names, folder):
-    """Run decks one after another; return the CPU seconds of each."""
-    return {name: run_deck(name, folder)[1] for name in names}
+def run_decks(names, folder, optional=()):
+    """Run decks one after another. Returns the CPU seconds of each deck that
+    finished, and the error of each optional deck that failed; a failed deck
+    that is not optional raises."""
+    seconds, failed = {}, {}
+    for name in names:
+        try:
+            seconds[name] = run_deck(name, folder)[1]
+        except ModelError as error:
+            if name not in optional:
+                raise
+            failed[name] = str(error)
+    return seconds, failed
 
 
 def children_seconds():
@@ -625,9 +638,9 @@ def run_held_model(folder):
     return data
 
 
-def run_model(folder, name, slew=0.0):
+def run_model(folder, name, slew=0.0, top="model_prbs"):
     data = folder / f"{name}.dat"
-    command = ["vvp", "-n", str(folder / "model_prbs.vvp"), f"+out={data}"]
+    command = ["vvp", "-n", str(folder / f"{top}.vvp"), f"+out={data}"]
     if slew > 0:
         command.append(f"+ground_slew={slew:.6g}")
     result = subprocess.run(command, capture_output=True, text=True, cwd=folder)
@@ -675,13 +688,68 @@ def erring_slew(errs, errs_without):
 # Bench
 # -----------------------------------------------------------------------------
 
-def main():
+# decks that set the parameters, run in this order; model_range is written
+# once the tap and path runs have given its node pulse
+BLOCK_DECKS = ("model_trip", "model_path", "model_celement", "model_tap")
+
+
+def signoff_environment():
+    """The run folder, signoff's header and netlist, and the corner's vdd."""
     try:
         folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
         header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as error:
-        print(f"model.py: signoff's environment is incomplete ({error})", file=sys.stderr)
+        raise ModelError(f"signoff's environment is incomplete ({error})")
+    return folder, header, netlist, vdd
+
+
+def assemble_decks(names, folder, header, netlist):
+    for name in names:
+        assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp", header, netlist)
+
+
+def block_parameters(folder, header, netlist, vdd):
+    """Every model parameter but vdd_rx_min, from the block decks of
+    BLOCK_DECKS, already assembled in folder, and model_range, run one after
+    another in this thread."""
+    trip_names = ["trip_p_rise_mv", "trip_p_fall_mv", "trip_n_rise_mv", "trip_n_fall_mv"]
+    trips = printed(run_deck("model_trip", folder)[0], trip_names, "model_trip")
+    run_deck("model_path", folder)
+    parameters = path_parameters(read_waves(folder / "path.dat"), trips)
+    celement_names = ["celement_schematic_rise_ns", "celement_schematic_fall_ns", "set_delay_ns"]
+    parameters.update(printed(run_deck("model_celement", folder)[0], celement_names, "model_celement"))
+    parameters.update(trips)
+
+    # tap and input range
+    run_deck("model_tap", folder)
+    parameters.update(tap_parameters(read_waves(folder / "tap.dat")))
+    parameters["ground_divider"] = parameters["ground_shift_ns"] / parameters["tau_ns"]
+    ramp = parameters["tx_edge_ns"] / 0.8 * 1e-9
+    pulse_scale, tau = parameters["divider"] * vdd, parameters["tau_ns"] * 1e-9
+    assemble(ROOT / "benches" / "model_range.sp", folder / "model_range.sp", header, netlist,
+             parameters={"tap_rest": parameters["tap_rest_v"], "pulse_scale": pulse_scale, "tau": tau, "ramp": ramp})
+    run_deck("model_range", folder)
+    parameters.update(range_parameters(read_waves(folder / "range.dat"), trips, pulse_scale, tau, ramp))
+    return parameters
+
+
+def print_figures(figures):
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+# the transistor decks that need no parameter; a failed comparison deck
+# leaves out only the figures that it feeds
+TRANSISTOR_DECKS = ("model_powerup", "model_reference", "model_held")
+COMPARISON_DECKS = ("model_reference", "model_held")
+
+
+def main():
+    try:
+        folder, header, netlist, vdd = signoff_environment()
+    except ModelError as error:
+        print(f"model.py: {error}", file=sys.stderr)
         return 2
 
     figures = {}
@@ -692,31 +760,12 @@ def main():
     second = concurrent.futures.ThreadPoolExecutor(max_workers=1)
     try:
         spiceinit(folder)
-        for name in ("model_trip", "model_path", "model_celement", "model_tap", "model_powerup",
-                     "model_reference", "model_held"):
-            assemble(ROOT / "benches" / f"{name}.sp", folder / f"{name}.sp", header, netlist)
-        others = second.submit(run_decks, ("model_powerup", "model_reference", "model_held"), folder)
+        assemble_decks(BLOCK_DECKS + TRANSISTOR_DECKS, folder, header, netlist)
+        others = second.submit(run_decks, TRANSISTOR_DECKS, folder, COMPARISON_DECKS)
 
-        # blocks
-        trip_names = ["trip_p_rise_mv", "trip_p_fall_mv", "trip_n_rise_mv", "trip_n_fall_mv"]
-        trips = printed(run_deck("model_trip", folder)[0], trip_names, "model_trip")
-        run_deck("model_path", folder)
-        parameters = path_parameters(read_waves(folder / "path.dat"), trips)
-        celement_names = ["celement_schematic_rise_ns", "celement_schematic_fall_ns", "set_delay_ns"]
-        parameters.update(printed(run_deck("model_celement", folder)[0], celement_names, "model_celement"))
-        parameters.update(trips)
-
-        # tap, input range and receive supply
-        run_deck("model_tap", folder)
-        parameters.update(tap_parameters(read_waves(folder / "tap.dat")))
-        parameters["ground_divider"] = parameters["ground_shift_ns"] / parameters["tau_ns"]
-        ramp = parameters["tx_edge_ns"] / 0.8 * 1e-9
-        pulse_scale, tau = parameters["divider"] * vdd, parameters["tau_ns"] * 1e-9
-        assemble(ROOT / "benches" / "model_range.sp", folder / "model_range.sp", header, netlist,
-                 parameters={"tap_rest": parameters["tap_rest_v"], "pulse_scale": pulse_scale, "tau": tau, "ramp": ramp})
-        run_deck("model_range", folder)
-        parameters.update(range_parameters(read_waves(folder / "range.dat"), trips, pulse_scale, tau, ramp))
-        seconds = others.result()
+        # blocks, then the receive supply
+        parameters = block_parameters(folder, header, netlist, vdd)
+        seconds, failed = others.result()
         parameters["vdd_rx_min"] = receive_supply_min(read_waves(folder / "powerup.dat"))
 
         # the model on the PRBS
@@ -727,29 +776,36 @@ def main():
         window = bits_figures(waves, REFERENCE_BITS)
         slew = erring_slew(lambda slew: errs_at(folder, slew), unknown > 0 or whole["errors"] > 0)
 
-        # the transistors on the first bits
-        reference = measure.bit_stream(read_waves(folder / "reference.dat"), read_info(folder / "reference.info"))[0]
-
-        # held ground triangles, transistors and model
-        compile_model(parameters, vdd, folder, "model_held")
-        held = held_comparison(held_figures(read_waves(folder / "held.dat")),
-                               held_figures(read_waves(run_held_model(folder))))
-
         figures.update(parameters)
         figures.update({
-            "reference_errors": reference["errors"],
-            "reference_tpd_ns": reference["tpd_ns"],
             "window_tpd_ns": window["tpd_ns"],
-            "tpd_error_pct": delay_error_pct(window["tpd_ns"], reference["tpd_ns"]),
-            "reference_pwd_ns": reference["pwd_ns"],
             "window_pwd_ns": window["pwd_ns"],
             "errors": whole["errors"] + (1 if unknown else 0),
             "tpd_ns": whole["tpd_ns"],
             "pwd_ns": whole["pwd_ns"],
             "erring_slew_v_per_us": slew,
         })
-        figures.update(held)
-        figures["held_cpu_minutes"] = seconds["model_held"] / 60
+
+        # the transistors on the first bits
+        if "model_reference" in failed:
+            print(f"model.py: {failed['model_reference']}; the reference figures are left out", file=sys.stderr)
+        else:
+            reference = measure.bit_stream(read_waves(folder / "reference.dat"), read_info(folder / "reference.info"))[0]
+            figures.update({
+                "reference_errors": reference["errors"],
+                "reference_tpd_ns": reference["tpd_ns"],
+                "tpd_error_pct": delay_error_pct(window["tpd_ns"], reference["tpd_ns"]),
+                "reference_pwd_ns": reference["pwd_ns"],
+            })
+
+        # held ground triangles, transistors and model
+        if "model_held" in failed:
+            print(f"model.py: {failed['model_held']}; the held figures are left out", file=sys.stderr)
+        else:
+            compile_model(parameters, vdd, folder, "model_held")
+            figures.update(held_comparison(held_figures(read_waves(folder / "held.dat")),
+                                           held_figures(read_waves(run_held_model(folder)))))
+            figures["held_cpu_minutes"] = seconds["model_held"] / 60
         figures["cpu_minutes"] = children_seconds() / 60
     except (ModelError, MeasureError, OSError) as error:
         print(f"model.py: {error}", file=sys.stderr)
@@ -757,8 +813,7 @@ def main():
     finally:
         second.shutdown(wait=True, cancel_futures=True)
 
-    for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+    print_figures(figures)
     return 0
 
 

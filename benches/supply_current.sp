@@ -13,6 +13,11 @@
 .csparam average_from = {average_from}
 .csparam average_to = {average_to}
 
+* The kit cells' inner nodes hold a few fF, on which the 1 fC charge tolerance
+* of the other decks lets a regenerating cell run away within one step
+* (doc/failures.md, entry 34), so this deck tightens it tenfold.
+.option chgtol=1e-16
+
 .tran 1n {pattern_end + 20n}
 .control
 set num_threads=1

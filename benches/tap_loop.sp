@@ -7,13 +7,14 @@ tap buffer loop gain with four lanes' load, Tian's method
 
 .include $ROOT/circuits/tap_buffer.spice
 .include $ROOT/circuits/barrier.spice
+.include $ROOT/circuits/node_network.spice
 .include $ROOT/circuits/comparator.spice
 .include $ROOT/benches/lane_network.inc
 
 * supplies
 Vdd      vdd       0  {vdd}
 
-* reference divider and tail bias, as in rx_bias
+* reference divider and tail bias, as in shared_bias
 XRD1     vdd       ref   0  rhigh    w=1u    l=22u   b=0
 XRD2     ref       0     0  rhigh    w=1u    l=33u   b=0
 XCR      ref       0        cap_cmim w=18u   l=18u

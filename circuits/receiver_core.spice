@@ -1,11 +1,9 @@
 * =============================================================================
-* receiver_core.spice  Barrier, node bias, comparators and C-element
+* receiver_core.spice  One lane on its own shared bias
 * =============================================================================
 
-.include barrier.spice
-.include rx_bias.spice
-.include comparator.spice
-.include celement.spice
+.include receiver_lane.spice
+.include shared_bias.spice
 
 * The receiving nodes and replicas are ports, so that a bench can drive the
 * comparators directly with ramps that the barrier would block. The tap is a
@@ -14,18 +12,8 @@
 .subckt receiver_core tx_p tx_n tx_ground node_p node_n replica_p replica_n tap
 + monitor_in_p monitor_in_n set data_out vdd vss
 
-* barrier and node bias
-Xbarrier   tx_p tx_n tx_ground node_p node_n replica_p replica_n     barrier
-Xbias      node_p node_n replica_p replica_n tap vbias vdd vss       rx_bias
-
-* one comparator per line, each against its own replica
-Xcomp_p    node_p replica_p compare_p monitor_in_p vbias vdd vss     comparator
-Xcomp_n    node_n replica_n monitor_in_n compare_nb vbias vdd vss    comparator
-
-* recombination
-* The C-element takes comparator n's complementary output, not an added inverter,
-* so both signal paths pass through the same gates. Each comparator's other
-* output goes to the monitor, so every comparator output carries one gate load.
-Xcelement  compare_p compare_nb set data_out vdd vss                 celement
+Xlane      tx_p tx_n tx_ground node_p node_n replica_p replica_n tap vbias
++          monitor_in_p monitor_in_n set data_out vdd vss            receiver_lane
+Xbias      tap vbias vdd vss                                         shared_bias
 
 .ends receiver_core

@@ -33,7 +33,7 @@ The block diagram below shows the signal path and the two logic blocks.
    data_in -> tx_schmitt -> tx_refresh -+-> level_shifter -> tx_driver -||-||-> node_p -> comparator -----------+
               (1.2 V)       (logic, mux)|                                          |  replica_p                 v
                                         +-> level_shifter -> tx_driver -||-||-> node_n -> comparator (out_b) -> celement -> data_out
-                                                                                   |  replica_n rx_bias         ^ set
+                                                                                   |  replica_n shared_bias     ^ set
                                           comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
 
 Every analog block is a SPICE subcircuit on the kit's sg13_hv devices, rhigh,
@@ -126,7 +126,22 @@ only) and the rest as schematic with estimated wire loads. The sequential
 logic runs event-driven in Icarus inside ngspice, while every cell that data
 passes through stays at transistor level. Rows marked "model" are figures of
 the channel model (section 6), and the flow rows come from the OpenROAD flow
-of each logic block (section 8).
+of each logic block (section 8). The supply-current row did not finish in
+that run (doc/failures.md, entry 34). A `signoff sim` of its deck at typical
+on the same extracted core afterwards gave 1.80 mA on all rails, 1.66 mA of
+it on vdd_rx. The receive bias (divider, tail bias and tap buffer) takes
+388 µA of that at typical on the schematic, against 81 µA for the divider and
+tail bias of the one-lane bias that it replaced, and it is shared by up to
+four lanes.
+
+The receive bias is sized for four lanes and a ground triangle held 400 ns
+each way at 500 V/µs (200 V peak). Its rows are held_ramp (the whole
+channel through that triangle), the tap rows of tap_bias (the extracted core
+with three more lanes' networks on its tap, driven with four lanes'
+common-mode current of the ramp and with four true lines stepping together),
+tap_phase_margin (the buffer with its loop broken at the feedback gate and
+four lanes' load), and the trip and delay rows at the bottom, middle and top
+of the comparators' input range (tap − 0.6 V to tap + 0.6 V).
 
 .. include:: datasheet_tables.rst
    :start-after: .. electrical-start
@@ -363,7 +378,13 @@ transient, so the comparator's noise is an estimate from .noise of the
 preamp in its linear region, with the node at the replica level and the
 latch holding a state. The output noise from 1 kHz to 10 GHz is referred to
 the input through the preamp gain at 1 MHz, with the node network's
-resistors as sources. The table below gives it at each corner.
+resistors as sources. With the tap at 0.6 vdd the bench's operating point
+settles on the balanced latch at three corners, because ngspice ignores its
+.nodeset lines, so the estimate was not rerun for this design and the table
+below holds no figure (doc/failures.md, entry 36). The trip distances less
+3σ (section 4) are 67 mV or more, against 0.31 to 0.54 mV of input noise
+in the schematic noise run of the earlier bias (tap at 0.5 vdd, 24 December
+2026).
 
 .. include:: datasheet_tables.rst
    :start-after: .. noise-start
@@ -384,9 +405,11 @@ of section 4 give the worst setup and hold slack and the violation count.
 ======================
 
 The plots below are drawn by scripts/plot_datasheet.py (``make
-datasheet-plots``) from the CI run of commit a74f5cb, whose run folder each
-plot names at its foot. Every one comes from the whole channel at transistor
-level with the receiver core extracted and the rest as schematic.
+datasheet-plots``) from the CI run of commit 3d9304c, whose run folder each
+plot names at its foot. The first four come from the whole channel at
+transistor level with the receiver core extracted and the rest as schematic,
+the trip distances from the comparator bench on the extracted core, and the
+bias curves from the model bench's block runs of the extracted core.
 
 .. figure:: plots/datasheet_prbs_typical.png
 

@@ -583,6 +583,16 @@ goes from pass to fail.
      - Row ``model_delay`` (signoff/channel.toml). Caught in the CI run of
        commit a74f5cb: the model's tpd was 1290 ns at every corner (run,
        model from the extracted core and the patched schematic driver).
+       Missed in the CI run of commit 3d9304c, where a comparison deck of
+       the model bench stopped under the fault at two corners and took the
+       model's own figures with it (doc/failures.md, entry 35); the
+       comparison decks now leave out only their own figures.
+   * - tests/faults/missing_compensation.patch (run)
+     - As above.
+     - Caught in the CI run of commit 3d9304c: tap_phase_margin 9.1° to
+       14.2° on the patched copy at the four corners (schematic buffer),
+       against at least 45°. missing_abort was caught in the same run
+       (logic_bench, 120 failures).
    * - tests/faults/missing_abort.patch
      - The abort latches are removed, and each line select is its flip
        gated by pending alone.
@@ -604,7 +614,9 @@ slow_cold, while the channel model put its limit at 330 V/µs. The plan was
 then read again for a receive bias that holds a 500 V/µs ramp with four lanes
 on one tap, by reading and hand calculation, and the fixes below were
 simulated before the rows were written. Each finding gives the failing case,
-its fix and what covers it.
+its fix and what covers it. Every row named below was met at every corner in
+the CI run of commit 3d9304c (extracted receiver core, doc/cost.md, attempt
+10), whose figures README.md section 3 gives.
 
 .. list-table::
    :header-rows: 1

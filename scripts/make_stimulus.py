@@ -38,6 +38,9 @@ def source_lines(bits):
 
 PULSES = 9
 
+# the four-lane decks send the sequence from these bits on, one phase a lane
+LANE_PHASES = (0, 32, 64, 96)
+
 
 def pulse_lines(count=PULSES):
     """One-bit pulses, each gap one step longer than the last, so that the
@@ -49,6 +52,20 @@ def pulse_lines(count=PULSES):
         points += ["{%s} 0" % at, "{%s + edge} {high}" % at,
                    "{%s + width} {high}" % at, "{%s + width + edge} 0" % at]
     return ["Vpulses out ref pwl("] + ["+ " + point for point in points] + ["+ )"]
+
+
+def phase_sources(bits):
+    """The same sequence started at each later lane's phase, one subcircuit a phase."""
+    lines = []
+    for phase in LANE_PHASES[1:]:
+        rotated = bits[phase:] + bits[:phase]
+        lines += ["* the PRBS7 from its bit %d on, for a four-lane deck" % phase,
+                  "* Bits: " + "".join(map(str, rotated)),
+                  ".subckt prbs7_from%d out ref bit_time=10n start=0 high=1.2 edge=0.2n" % phase,
+                  *source_lines(rotated),
+                  ".ends prbs7_from%d" % phase,
+                  ""]
+    return lines
 
 
 def main(path):
@@ -66,6 +83,7 @@ def main(path):
         *source_lines(bits),
         ".ends prbs7",
         "",
+        *phase_sources(bits),
         "* %d single pulses of one bit, gaps of gap, gap + step, gap + 2*step and on" % PULSES,
         ".subckt pulse_train out ref start=0 gap=170n step=20n width=10n high=1.2 edge=0.2n",
         *pulse_lines(),

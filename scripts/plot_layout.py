@@ -41,9 +41,13 @@ def main(arguments):
     view.set_config("text-visible", "true")
     view.set_config("text-lazy-rendering", "false")
     view.max_hier()
-    view.zoom_fit()
-    box = view.box()
+
+    # the image takes the cell's proportions; the view's own box is square
+    cell = view.cellview(0).layout().top_cell().dbbox()
+    margin = 0.02 * max(cell.width(), cell.height())
+    box = cell.enlarged(margin, margin)
     height = max(1, int(width * box.height() / box.width()))
+    view.zoom_box(box)
     view.save_image(png, width, height)
     return 0
 

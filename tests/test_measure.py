@@ -345,6 +345,240 @@ class Kick(unittest.TestCase):
 
 
 # -----------------------------------------------------------------------------
+# Lanes
+# -----------------------------------------------------------------------------
+
+def lane_waves(delays, flip_lane=None):
+    """Four lanes of PATTERN, lane k with its (rise, fall) delay, one lane with a wrong bit."""
+    waves = {}
+    for lane, (rise, fall) in enumerate(delays):
+        one = levels(PATTERN, rise, fall, 3.3, flip=5 if lane == flip_lane else None)
+        waves["time"], waves["vdd_rx"] = one["time"], one["vdd_rx"]
+        waves[f"data_in{lane}"], waves[f"data_out{lane}"] = one["data_in"], one["data_out"]
+    return waves
+
+
+def lane_info(count=4):
+    return dict(info(PATTERN), lanes=count)
+
+
+class Lanes(unittest.TestCase):
+
+    def test_worst_lane_last(self):
+        delays = [(3e-9, 3e-9), (3e-9, 3e-9), (3e-9, 3e-9), (6e-9, 3e-9)]
+        figures = measure.lanes("bits", lane_waves(delays), lane_info())
+        self.assertAlmostEqual(figures["tpd_ns"], 6.0, delta=0.1)
+        self.assertAlmostEqual(figures["pwd_ns"], 3.0, delta=0.1)
+        self.assertAlmostEqual(figures["tpd_ns_lane0"], 3.0, delta=0.1)
+        self.assertAlmostEqual(figures["tpd_ns_lane3"], 6.0, delta=0.1)
+        self.assertEqual(figures["errors"], 0)
+
+    def test_worst_lane_first(self):
+        delays = [(6e-9, 3e-9), (3e-9, 3e-9), (3e-9, 3e-9), (3e-9, 3e-9)]
+        figures = measure.lanes("bits", lane_waves(delays), lane_info())
+        self.assertAlmostEqual(figures["tpd_ns"], 6.0, delta=0.1)
+        self.assertAlmostEqual(figures["tpd_ns_lane0"], 6.0, delta=0.1)
+
+    def test_errors_are_summed(self):
+        delays = [(3e-9, 3e-9)] * 4
+        figures = measure.lanes("bits", lane_waves(delays, flip_lane=2), lane_info())
+        self.assertEqual(figures["errors"], 1)
+        self.assertEqual(figures["errors_lane2"], 1)
+        self.assertEqual(figures["errors_lane1"], 0)
+
+    def test_missing_lane_fails(self):
+        waves = lane_waves([(3e-9, 3e-9)] * 3)
+        with self.assertRaises(measure.MeasureError):
+            measure.lanes("bits", waves, lane_info(4))
+
+    def test_missing_lane_count_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lanes("bits", lane_waves([(3e-9, 3e-9)] * 4), info(PATTERN))
+
+    def test_tap_move_both_signs(self):
+        time = [index * 1e-9 for index in range(100)]
+        for dip in (-0.02, 0.03):
+            tap = [1.98 + (dip if 40 <= index < 45 else 0.0) for index in range(100)]
+            waves = {"time": time, "tap": tap}
+            figures = measure.tap_move(waves, {"from": 10e-9, "end": 90e-9})
+            self.assertAlmostEqual(figures["tap_move_mv"], abs(dip) * 1e3, delta=0.01)
+
+    def test_tap_move_outside_window_left_out(self):
+        time = [index * 1e-9 for index in range(100)]
+        tap = [1.98 + (0.05 if index > 95 else 0.0) for index in range(100)]
+        figures = measure.tap_move({"time": time, "tap": tap}, {"from": 10e-9, "end": 90e-9})
+        self.assertAlmostEqual(figures["tap_move_mv"], 0.0, delta=0.01)
+
+    def test_tap_move_short_record_fails(self):
+        time = [index * 1e-9 for index in range(50)]
+        with self.assertRaises(measure.MeasureError):
+            measure.tap_move({"time": time, "tap": [1.98] * 50}, {"from": 10e-9, "end": 90e-9})
+
+
+# -----------------------------------------------------------------------------
+# Quiet lane
+# -----------------------------------------------------------------------------
+
+def quiet_waves(kick_on_p, kick_on_n, own_pulse=0.6):
+    """Line p refreshes at 100 ns and its node swings own_pulse for 5 ns;
+    other lanes' edges move node_p by kick_on_p at 300 ns and node_n by
+    kick_on_n at 500 ns, while neither line of this lane moves."""
+    time = [index * 0.1e-9 for index in range(8001)]
+    def bump(at, size):
+        return [size if at <= moment < at + 5e-9 else 0.0 for moment in time]
+    tx_p = [3.3 if 100e-9 <= moment < 140e-9 else 0.0 for moment in time]
+    node_p = [1.65 + own + kick for own, kick in zip(bump(101e-9, own_pulse), bump(300e-9, kick_on_p))]
+    node_n = [1.65 + kick for kick in bump(500e-9, kick_on_n)]
+    return {"time": time, "tx_p": tx_p, "tx_n": [3.3] * len(time), "node_p": node_p,
+            "replica_p": [1.65] * len(time), "node_n": node_n, "replica_n": [1.65] * len(time),
+            "vdd_tx": [3.3] * len(time)}
+
+
+QUIET_INFO = {"from": 50e-9, "end": 790e-9, "guard": 30e-9}
+
+
+class Quiet(unittest.TestCase):
+
+    def test_known_answer_own_pulse_left_out(self):
+        figures = measure.quiet(quiet_waves(0.004, 0.002), QUIET_INFO)
+        self.assertAlmostEqual(figures["quiet_kick_mv"], 4.0, delta=0.01)
+        self.assertEqual(figures["own_edges"], 2)
+
+    def test_larger_on_n(self):
+        figures = measure.quiet(quiet_waves(0.003, 0.007), QUIET_INFO)
+        self.assertAlmostEqual(figures["quiet_kick_mv"], 7.0, delta=0.01)
+
+    def test_larger_on_p(self):
+        figures = measure.quiet(quiet_waves(0.007, 0.003), QUIET_INFO)
+        self.assertAlmostEqual(figures["quiet_kick_mv"], 7.0, delta=0.01)
+
+    def test_negative_kick_counts(self):
+        figures = measure.quiet(quiet_waves(0.002, -0.009), QUIET_INFO)
+        self.assertAlmostEqual(figures["quiet_kick_mv"], 9.0, delta=0.01)
+
+    def test_without_guard_the_own_pulse_counts(self):
+        figures = measure.quiet(quiet_waves(0.004, 0.002), dict(QUIET_INFO, guard=0))
+        self.assertAlmostEqual(figures["quiet_kick_mv"], 600.0, delta=0.5)
+
+    def test_kick_outside_window_left_out(self):
+        figures = measure.quiet(quiet_waves(0.004, 0.009), dict(QUIET_INFO, end=450e-9))
+        self.assertAlmostEqual(figures["quiet_kick_mv"], 4.0, delta=0.01)
+
+    def test_window_past_record_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.quiet(quiet_waves(0.004, 0.002), dict(QUIET_INFO, end=900e-9))
+
+    def test_missing_replica_fails(self):
+        waves = quiet_waves(0.004, 0.002)
+        del waves["replica_n"]
+        with self.assertRaises(measure.MeasureError):
+            measure.quiet(waves, QUIET_INFO)
+
+    def test_missing_guard_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.quiet(quiet_waves(0.004, 0.002), {"from": 50e-9, "end": 790e-9})
+
+
+def numbered(waves, lane):
+    shared = ("time", "vdd_rx", "vdd_tx", "tap")
+    return {name if name in shared else f"{name}{lane}": wave for name, wave in waves.items()}
+
+
+class LaneKinds(unittest.TestCase):
+
+    def test_quiet_on_one_lane(self):
+        waves = numbered(quiet_waves(0.004, 0.002), 0)
+        figures = measure.lanes("quiet", waves, dict(QUIET_INFO, lanes=1))
+        self.assertAlmostEqual(figures["quiet_kick_mv"], 4.0, delta=0.01)
+        self.assertAlmostEqual(figures["quiet_kick_mv_lane0"], 4.0, delta=0.01)
+
+    def test_kick_worst_lane_both_orders(self):
+        for kicks, worst in (((0.003, 0.011), 1), ((0.011, 0.003), 0)):
+            waves = {}
+            for lane, size in enumerate(kicks):
+                waves.update(numbered(kick_waves(size, 0.001), lane))
+            figures = measure.lanes("kick", waves, dict(KICK_INFO, lanes=2))
+            self.assertAlmostEqual(figures["kick_mv"], 11.0, delta=0.01)
+            self.assertAlmostEqual(figures[f"kick_mv_lane{worst}"], 11.0, delta=0.01)
+            self.assertAlmostEqual(figures[f"kick_mv_lane{1 - worst}"], 3.0, delta=0.01)
+            self.assertEqual(figures["lone_edges"], 4)
+
+    def test_static_glitches_summed(self):
+        time, out_wrong = steps([(0, 3.3), (600e-9, 0.0), (620e-9, 3.3)], RECORD)
+        right = refresh_waves(every(LINE_FROM, 120e-9, LINE_TO), every(LINE_FROM + 60e-9, 120e-9, LINE_TO))
+        wrong = dict(right, data_out=out_wrong)
+        waves = dict(numbered(right, 0), **numbered(wrong, 1))
+        figures = measure.lanes("static", waves, dict(refresh_info(), lanes=2))
+        self.assertEqual(figures["glitches"], 1)
+        self.assertEqual(figures["glitches_lane1"], 1)
+        self.assertEqual(figures["glitches_lane0"], 0)
+        self.assertAlmostEqual(figures["wrong_ns"], 20.0, delta=1.1)
+
+    def test_static_with_tap_adds_its_move(self):
+        waves = numbered(refresh_waves(every(LINE_FROM, 120e-9, LINE_TO), every(LINE_FROM + 60e-9, 120e-9, LINE_TO)), 0)
+        waves["tap"] = [1.98 + (0.04 if 700e-9 <= moment < 710e-9 else 0.0) for moment in waves["time"]]
+        figures = measure.lanes("static", waves, dict(refresh_info(), lanes=1))
+        self.assertAlmostEqual(figures["tap_move_mv"], 40.0, delta=0.01)
+
+    def test_fractional_lane_count_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lanes("quiet", numbered(quiet_waves(0.004, 0.002), 0), dict(QUIET_INFO, lanes=1.5))
+
+    def test_command_line_refuses_unknown_kind(self):
+        self.assertEqual(measure.main(["lanes", "nokind", str(CASES / "lanes_one.dat"), str(CASES / "lanes_one.info")]), 2)
+
+    def test_command_line_reads_lane_case(self):
+        self.assertEqual(measure.main(["lanes", "static", str(CASES / "lanes_one.dat"), str(CASES / "lanes_one.info")]), 0)
+
+    def test_command_line_refuses_missing_lane(self):
+        self.assertEqual(measure.main(["lanes", "static", str(CASES / "lanes_one.dat"), str(CASES / "lanes_two.info")]), 2)
+
+    def test_command_line_refuses_garbled_lanes(self):
+        self.assertEqual(measure.main(["lanes", "static", str(CASES / "garbled.dat"), str(CASES / "lanes_one.info")]), 2)
+
+
+# -----------------------------------------------------------------------------
+# Current per lane
+# -----------------------------------------------------------------------------
+
+QUAD_CURRENT = {"vdd_tx_ma": 1.6, "vdd_rx_ma": 2.4, "event_logic_ma": 0.3}
+ONE_LANE_CURRENT = {"total_ma": 1.5, "vdd_tx_ma": 0.4, "vdd_rx_ma": 0.8}
+
+
+class LaneCurrent(unittest.TestCase):
+
+    def test_known_answer(self):
+        figures = measure.lane_current(QUAD_CURRENT, ONE_LANE_CURRENT)
+        self.assertAlmostEqual(figures["analog_share_ma"], 1.0)
+        self.assertAlmostEqual(figures["logic_rails_ma"], 0.3)
+        self.assertAlmostEqual(figures["per_lane_ma"], 1.3)
+
+    def test_sides_swapped_give_the_same_share(self):
+        swapped = dict(QUAD_CURRENT, vdd_tx_ma=2.4, vdd_rx_ma=1.6)
+        self.assertAlmostEqual(measure.lane_current(swapped, ONE_LANE_CURRENT)["per_lane_ma"], 1.3)
+
+    def test_lane_count_divides_the_analog_supplies(self):
+        figures = measure.lane_current(QUAD_CURRENT, ONE_LANE_CURRENT, count=2)
+        self.assertAlmostEqual(figures["per_lane_ma"], 2.3)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lane_current({"vdd_tx_ma": 1.6}, ONE_LANE_CURRENT)
+
+    def test_negative_current_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lane_current(dict(QUAD_CURRENT, vdd_rx_ma=-2.4), ONE_LANE_CURRENT)
+
+    def test_nan_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lane_current(QUAD_CURRENT, dict(ONE_LANE_CURRENT, total_ma=float("nan")))
+
+    def test_total_below_analog_supplies_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.lane_current(QUAD_CURRENT, dict(ONE_LANE_CURRENT, total_ma=1.1))
+
+
+# -----------------------------------------------------------------------------
 # Inputs
 # -----------------------------------------------------------------------------
 

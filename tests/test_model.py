@@ -10,6 +10,7 @@ import unittest
 
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "benches"))
 import model  # noqa: E402
+import model_quad  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 STEP = 20e-12
@@ -219,6 +220,32 @@ def tap_record(moves_mv=(-5.0, -4.0, -3.0, -1.8, 0.0, 1.8, 2.8, 3.4, 3.9), rest=
         replica_p.append(value + (ground_shift_ns * 1e-9 * model.GROUND_SLEW * (1 - math.exp(-since / 2e-9)) if since > 0 else 0.0))
         supply.append(vdd)
     return {"time": time, "tap": tap, "node_p": node_p, "replica_p": replica_p, "vdd": supply}
+
+
+class OptionalDecks(unittest.TestCase):
+    """run_decks with run_deck replaced: decks named 'bad' fail."""
+
+    def setUp(self):
+        self.real = model.run_deck
+
+        def fake(name, folder):
+            if name.startswith("bad"):
+                raise model.ModelError(f"{name}: ngspice failed (1)")
+            return "", 2.0
+
+        model.run_deck = fake
+
+    def tearDown(self):
+        model.run_deck = self.real
+
+    def test_optional_failure_is_recorded(self):
+        seconds, failed = model.run_decks(("good", "bad_held"), None, optional=("bad_held",))
+        self.assertEqual(seconds, {"good": 2.0})
+        self.assertEqual(list(failed), ["bad_held"])
+
+    def test_required_failure_raises(self):
+        with self.assertRaises(model.ModelError):
+            model.run_decks(("bad_powerup", "good"), None, optional=("good",))
 
 
 class TapParameters(unittest.TestCase):
@@ -476,6 +503,151 @@ class HeldComparison(unittest.TestCase):
         del model_figures["fast_compare_ns"]
         with self.assertRaises(MeasureError):
             model.held_comparison(self.TRANSISTORS, model_figures)
+
+
+# -----------------------------------------------------------------------------
+# Four lanes
+# -----------------------------------------------------------------------------
+
+def quad_record(lanes):
+    """A four-lane record of one-lane records, one a lane, the shared columns
+    taken from lane 0."""
+    waves = {name: lanes[0][name] for name in model_quad.SHARED if name in lanes[0]}
+    for lane, record in enumerate(lanes):
+        for name, wave in record.items():
+            if name not in model_quad.SHARED:
+                waves[f"{name}{lane}"] = wave
+    return waves
+
+
+class LaneWaves(unittest.TestCase):
+    WAVES = {"time": [0, 1], "tap": [2, 2], "vdd_rx": [3, 3], "node_p0": [4, 4], "node_p1": [5, 5],
+             "node_p3": [6, 6], "node_p11": [7, 7]}
+
+    def test_known_answer(self):
+        found = model_quad.lane_waves(self.WAVES, 1)
+        self.assertEqual(found, {"time": [0, 1], "tap": [2, 2], "vdd_rx": [3, 3], "node_p": [5, 5]})
+        self.assertEqual(model_quad.lane_waves(self.WAVES, 3)["node_p"], [6, 6])
+
+    def test_missing_lane_fails(self):
+        with self.assertRaises(MeasureError):
+            model_quad.lane_waves(self.WAVES, 2)
+        with self.assertRaises(MeasureError):
+            model_quad.lane_waves(self.WAVES, 4)
+
+
+QUAD_BITS = 40
+QUAD_INFO = {"bit_time": 10e-9, "start": 445e-9, "bits": QUAD_BITS, "input_threshold": 0.6}
+
+
+def bits_lane(delay_ns, phase, step=0.05e-9, vdd=3.3):
+    """data_in carrying the PRBS7 from bit phase on, from 445 ns, and data_out
+    following each edge delay_ns later; 0.2 ns edges."""
+    bits = model_prbs_bits(phase)
+    waves = {"time": [], "data_in": [], "data_out": [], "vdd_rx": []}
+    for index in range(int(430e-9 / step), int(880e-9 / step)):
+        moment = index * step
+        waves["time"].append(moment)
+        waves["data_in"].append(1.2 * bit_level(moment, bits))
+        waves["data_out"].append(vdd * bit_level(moment - delay_ns * 1e-9, bits))
+        waves["vdd_rx"].append(vdd)
+    return waves
+
+
+def model_prbs_bits(phase):
+    state, bits = 0x7F, []
+    for _ in range(phase + QUAD_BITS + 1):
+        bits.append(state >> 6 & 1)
+        state = (state << 1 | ((state >> 6) ^ (state >> 5)) & 1) & 0x7F
+    return bits[phase:]
+
+
+def bit_level(moment, bits, start=445.1e-9, edge=0.2e-9):
+    """The bit stream's level, held at the complement of the first bit before start."""
+    position = (moment - start) / 10e-9
+    if position < 0:
+        return 1 - bits[0]
+    index = min(int(position), len(bits) - 1)
+    before = bits[index - 1] if index > 0 else 1 - bits[0]
+    share = min(1.0, (moment - start - index * 10e-9) / edge)
+    return before + (bits[index] - before) * share
+
+
+def quad_bits_record(delays_ns):
+    return quad_record([bits_lane(delay, 32 * lane) for lane, delay in enumerate(delays_ns)])
+
+
+class BitsComparison(unittest.TestCase):
+    def test_known_answer(self):
+        found = model_quad.bits_comparison(quad_bits_record([3.0, 3.0, 3.0, 3.0]), dict(QUAD_INFO, lanes=4),
+                                           quad_bits_record([3.0, 3.3, 3.0, 2.4]), QUAD_INFO)
+        self.assertAlmostEqual(found["reference_tpd_ns"], 3.0, delta=0.02)
+        self.assertAlmostEqual(found["window_tpd_ns"], 3.3, delta=0.02)
+        self.assertAlmostEqual(found["tpd_error_pct_lane1"], 10.0, delta=0.5)
+        self.assertAlmostEqual(found["tpd_error_pct_lane3"], 20.0, delta=0.5)
+        self.assertAlmostEqual(found["tpd_error_pct"], 20.0, delta=0.5)
+        self.assertEqual(found["reference_errors"], 0)
+
+    def test_worst_lane_both_orders(self):
+        # the largest error on the first lane, then on the last, and twice too slow
+        for delays, worst in (([3.6, 3.0, 3.0, 3.3], 20.0), ([3.0, 3.0, 2.7, 6.0], 100.0)):
+            found = model_quad.bits_comparison(quad_bits_record([3.0] * 4), QUAD_INFO,
+                                               quad_bits_record(delays), QUAD_INFO)
+            self.assertAlmostEqual(found["tpd_error_pct"], worst, delta=0.5)
+
+    def test_missing_lane_fails(self):
+        waves = quad_bits_record([3.0] * 4)
+        del waves["data_out2"]
+        with self.assertRaises(MeasureError):
+            model_quad.bits_comparison(waves, QUAD_INFO, quad_bits_record([3.0] * 4), QUAD_INFO)
+
+    def test_quad_bits_counts_every_lane(self):
+        waves = quad_bits_record([3.0, 3.0, 3.0, 5.0])
+        found = model_quad.quad_bits(waves, QUAD_BITS)
+        self.assertAlmostEqual(found["tpd_ns"], 5.0, delta=0.02)
+        self.assertEqual(found["errors"], 0)
+        waves["data_out1"] = [0.0] * len(waves["time"])
+        self.assertGreater(model_quad.quad_bits(waves, QUAD_BITS)["errors"], 0)
+
+
+class HeldQuadComparison(unittest.TestCase):
+    @classmethod
+    def setUpClass(cls):
+        # a coarser step than HeldFigures', since every case reads eight lanes
+        step = 0.1e-9
+        cls.base = held_record(HELD_MOVES, lambda edge: 3.0, step)
+        moved = dict(HELD_MOVES)
+        moved[("fast", "rise")] = (0.004, 0.310, 0.29)
+        cls.moved = held_record(moved, lambda edge: 3.0, step)
+        cls.slow = held_record(HELD_MOVES, lambda edge: 3.5, step)
+
+    def comparison(self, lanes):
+        return model_quad.held_quad_comparison(quad_record([self.base] * 4), quad_record(lanes))
+
+    def test_known_answer(self):
+        found = self.comparison([self.base, self.slow, self.moved, self.base])
+        self.assertAlmostEqual(found["held_error_nodes_mv"], 10.0, places=6)
+        self.assertAlmostEqual(found["held_error_nodes_mv_lane2"], 10.0, places=6)
+        self.assertAlmostEqual(found["held_error_nodes_mv_lane0"], 0.0, places=9)
+        self.assertAlmostEqual(found["held_error_compare_ns"], 0.5, delta=0.11)
+        self.assertAlmostEqual(found["held_error_compare_ns_lane2"], 0.0, delta=0.11)
+        self.assertAlmostEqual(found["held_error_tap_mv"], 0.0, places=9)
+        self.assertAlmostEqual(found["held_fast_nodes_rise_v_lane2"], 1.97 + 0.30, places=6)
+        self.assertAlmostEqual(found["held_model_fast_nodes_rise_v_lane2"], 1.97 + 0.31, places=6)
+
+    def test_worst_lane_both_orders(self):
+        for lanes, worst in (([self.moved, self.base, self.base, self.base], "lane0"),
+                             ([self.base, self.base, self.base, self.moved], "lane3")):
+            found = self.comparison(lanes)
+            self.assertAlmostEqual(found["held_error_nodes_mv"], 10.0, places=6)
+            self.assertAlmostEqual(found[f"held_error_nodes_mv_{worst}"], 10.0, places=6)
+
+    def test_missing_lane_fails(self):
+        waves = quad_record([self.base] * 4)
+        for name in [name for name in waves if name.endswith("0") and name not in model_quad.SHARED]:
+            del waves[name]
+        with self.assertRaises(MeasureError):
+            model_quad.held_quad_comparison(quad_record([self.base] * 4), waves)
 
 
 if __name__ == "__main__":

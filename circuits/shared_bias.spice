@@ -1,10 +1,12 @@
 * =============================================================================
-* rx_bias.spice  Receiving node bias, replicas and comparator tail bias
+* shared_bias.spice  Reference, tap buffer and tail bias shared by the lanes
 * =============================================================================
 
 .include tap_buffer.spice
 
-.subckt rx_bias node_p node_n replica_p replica_n tap vbias vdd vss
+* One instance serves every lane of a core: the tap holds each lane's node and
+* replica resistors, and vbias sets every comparator tail and the buffer's.
+.subckt shared_bias tap vbias vdd vss
 
 * reference divider
 * The reference sits at 0.6 vdd, so the comparators' NMOS pairs keep 0.3 V above
@@ -17,23 +19,8 @@ XCR   ref        vss        cap_cmim      w=18u   l=18u              ; 0.5 pF, 1
 Xbuffer ref      tap        tap   vbias vdd vss tap_buffer
 XCT   tap        vss        cap_cmim      w=36.5u l=36.5u            ; 2 pF takes a refresh edge before the buffer answers
 
-* line resistors
-* node and replica resistors are one size so that both follow the tap alike
-XRLP  tap        node_p     vss  rhigh    w=2u    l=6.95u b=0        ; 5 kohm, tau 1.3 ns with the node
-XRLN  tap        node_n     vss  rhigh    w=2u    l=6.95u b=0
-XRRP  tap        replica_p  vss  rhigh    w=2u    l=6.95u b=0
-XRRN  tap        replica_n  vss  rhigh    w=2u    l=6.95u b=0
-
-* node shunts
-XCNP  node_p     vss        cap_cmim      w=9.95u l=9.95u            ; 150 fF, same cell as the barrier
-XCNN  node_n     vss        cap_cmim      w=9.95u l=9.95u
-
-* replica shunts
-XCRP  replica_p  vss        cap_cmim      w=9.95u l=9.95u
-XCRN  replica_n  vss        cap_cmim      w=9.95u l=9.95u
-
 * tail bias
 XRB   vdd        vbias      vss  rhigh    w=1u    l=39.5u b=0        ; 59 kohm, 40 uA at 3.3 V
 XMB   vbias      vbias      vss  vss      sg13_hv_nmos w=8u l=1u ng=4 as=2.12p ad=1.52p ps=14.12u pd=9.52u  ; 2 um unit finger for the tail mirrors
 
-.ends rx_bias
+.ends shared_bias

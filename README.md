@@ -12,11 +12,11 @@ The datasheet, with the electrical characteristics over the four corners, the ti
  data_in -> tx_schmitt -> tx_refresh -+-> level_shifter -> tx_driver -||-||-> node_p -> comparator ------------+
             (1.2 V)       (logic, mux)|                                          |  replica_p                  v
                                       +-> level_shifter -> tx_driver -||-||-> node_n -> comparator (out_b) -> celement -> data_out
-                                                                                 |  replica_n rx_bias         ^ set
+                                                                                 |  replica_n shared_bias     ^ set
                                         comparator outputs -> rx_monitor -> rx_watchdog (logic) -> level_shifter
 ```
 
-Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice (tx_schmitt, the line inverters and muxes, level shifters and drivers), receiver_core.spice (barrier with its replica barriers, rx_bias with the tap buffer, both comparators and the C-element with its buffer, the part of the receiver that is drawn), receiver.spice (the core with rx_monitor and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys. tx_refresh holds its control (tx_control) and, at its top, the line cells that data passes through.
+Each block is one SPICE subcircuit in circuits/. The levels above the leaves are netlists that the benches include: transmitter.spice (tx_schmitt, the line inverters and muxes, level shifters and drivers), receiver_core.spice (the part of the receiver that is drawn: one receiver_lane, which holds the barrier with its replica barriers, the node_network of node resistors and shunts, both comparators and the C-element with its buffer, on shared_bias, which holds the divider, the tap buffer and the comparators' tail bias; receiver_core_quad.spice holds four lanes on one shared_bias), receiver.spice (the core with rx_monitor and the force_high level shifter) and channel.spice. The logic is SystemVerilog in logic/, synthesised to sg13g2_stdcell by Yosys. tx_refresh holds its control (tx_control) and, at its top, the line cells that data passes through.
 
 The channel netlist takes the sequential logic of both sides (tx_control and rx_watchdog) as one block, channel_logic, of which a deck includes one of two views. In logic_events.spice the synthesised gate netlists run event-driven in Icarus, inside ngspice through one d_cosim instance (logic/channel_logic.sv, compiled by `make logic`). Each input reaches its bridge through a kit buffer, each output leaves through a kit buffer on its side's logic rail, and every bridge reads and drives against its own side's ground. In logic_cells.spice the same netlists are the kit's cells at transistor level. Every channel deck runs the event-driven view, except supply_current, which counts the logic rails' current with the kit cells at typical. No bridge stands in the data path: data_in to data_out is transistors in both views.
 
@@ -39,46 +39,70 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The table below gives the figures of the specification's rows and of the project's own rows at the four corners (typical, slow_hot, slow_cold, fast_cold; the table and values that signoff writes in build/signoff/channel/spec/). The extracted columns come from the whole `signoff run signoff/channel.toml` of 24 December 2026 recorded as attempt 7 in doc/cost.md, in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic, and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. Every run of that sign-off finished. The CI run of commit 5ac3c2f (attempt 8, clean clone, 23.3 minutes) gave the same figures, except the trip distances, which moved by at most 0.05 mV with the comparator bench's longer step (68.70 mV for the least). The schematic columns come from the CI run of commit 434db78, before the receiver core was drawn, with the logic as kit cells at transistor level.
-
-| Row | Limit | Schematic, typical | Schematic, worst of four corners | Extracted, typical | Extracted, worst of four corners | Bench |
-|---|---|---|---|---|---|---|
-| PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | 0 | 0 | prbs |
-| Propagation delay | ≤ 8 ns | 3.46 ns | 5.12 ns (slow_hot) | 4.08 ns | 5.89 ns (slow_hot) | prbs |
-| Pulse-width distortion | ≤ 1 ns | 0.17 ns | 0.32 ns (slow_cold) | 0.15 ns | 0.31 ns (slow_cold) | prbs |
-| Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | 0 | 0 | ground_ramp |
-| Last wrong output after a supply ramp | ≤ 1 µs | 0.36 µs | 0.49 µs (fast_cold) | 0.36 µs | 0.47 µs (fast_cold, receive side ramped, data 0) | powerup |
-| Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 65.2 mV (slow_cold) | not judged | 68.7 mV (slow_cold, trip_n_rise) | comparator |
-| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.47 mA | typical only | 1.49 mA (logic as kit cells) | typical only | supply_current |
-| Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | 0 | 0 | pattern_1010 |
-| Quiet line's kick, node against replica | ≤ 10 mV | 1.09 mV | 1.23 mV (fast_cold) | 0.92 mV | 1.03 mV (fast_cold) | kick |
-| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 1.18 mV | 1.23 mV (fast_cold) | 0.97 mV | 1.07 mV (slow_hot) | kick |
-| Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | 0 | 0 | pulses |
-| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | 0 spans | 0 spans | triangle_static |
-| Longest time without a refresh edge on a line during that triangle | ≤ 400 ns | not run | not run | 120.1 ns | 120.1 ns (slow_hot) | triangle_static |
-| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | 0.62 µs | 0.62 µs (typical) | clock_stop |
-| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | 0.10 µs | 0.10 µs (typical) | clock_stop |
-| Whole logic as kit cells, figures not measured | 0 | not run | not run | not judged | 0 (slow_cold and fast_cold, data at 3 and 7 ns) | logic_gates |
-| 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | 0 | 0 | ground_ramp |
-| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | 0 | 0 | prbs |
-
-The channel model (model/channel_model.sv), the logic and its flows were judged in the CI run of commit a74f5cb (clean clone, 22.7 minutes, SIGNOFF PASS for both configurations), at the four corners where the row has them; `signoff sim` runs of the same day on the working tree gave the same figures. The channel rows in that run repeated the extracted columns above, the least trip distance less 3σ aside (68.7 mV, the others within 0.1 mV). The model's own figures come from Icarus with the parameters that its bench took from block runs at that corner on the extracted core. The doc/datasheet.rst tables give every row at every corner.
+The figures below come from the CI run of commit 3d9304c (attempt 10 in doc/cost.md, clean clone, 38.1 minutes), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. That run ended in SIGNOFF FAIL for two reasons that do not touch the figures below: supply_current stopped at typical with "timestep too small" in a kit buffer of the rig, and the planted fault of the driver's resistor was not caught, because a comparison deck of the model bench stopped under it and took the bench's every figure with it (doc/failures.md, entries 34 and 35). The supply current comes from `signoff sim signoff/channel.toml supply_current --corner typical` on the working tree after it (same extracted core). The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
-| Model delay against the transistors, first 40 PRBS bits | ≤ 15% | 1.88% | 1.88% (typical) | model |
-| Model's propagation delay, 127-bit PRBS | ≤ 8 ns | 4.00 ns | 5.96 ns (slow_hot) | model |
-| Model's pulse-width distortion | ≤ 1 ns | 0.12 ns | 0.26 ns (slow_cold) | model |
+| PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | prbs |
+| Propagation delay | ≤ 8 ns | 3.95 ns | 5.83 ns (slow_hot) | prbs |
+| Pulse-width distortion | ≤ 1 ns | 0.07 ns | 0.12 ns (slow_cold) | prbs |
+| Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | ground_ramp |
+| Last wrong output after a supply ramp | ≤ 1 µs | 0.39 µs | 0.49 µs (fast_cold, transmit side ramped, data 0) | powerup |
+| Trip distance less 3σ, 30 mismatch samples | ≥ 40 mV | not judged | 70.3 mV (slow_cold, trip_n_fall) | comparator |
+| Supply current, all rails, 1010 at 100 Mb/s | ≤ 3 mA | 1.80 mA (logic as kit cells) | typical only | supply_current |
+| Bit errors of 1010 at half the clock rate | 0 | 0 | 0 | pattern_1010 |
+| Quiet line's kick, node against replica | ≤ 10 mV | 0.74 mV | 0.76 mV (slow_hot) | kick |
+| The same, transmit 3.6 V, receive 2.7 V | ≤ 10 mV | 0.87 mV | 0.98 mV (slow_hot) | kick |
+| Bit errors of pulses across a refresh sequence | 0 | 0 | 0 | pulses |
+| Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | triangle_static |
+| Longest time without a refresh edge on a line during that triangle | ≤ 400 ns | 120.1 ns | 120.1 ns (slow_hot) | triangle_static |
+| clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | clock_stop |
+| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | clock_stop |
+| Whole logic as kit cells, figures not measured | 0 | not judged | 0 (slow_cold and fast_cold, data at 3 and 7 ns) | logic_gates |
+| 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | ground_ramp |
+| PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | prbs |
+
+The receive bias holds a ground triangle held 400 ns each way at 500 V/µs (200 V peak) with the tap sized for four lanes. The table below gives the held ramp, the tap's figures and the comparators' input range from the same run. The tap rows come from tap_bias, a block bench of the extracted core with three more lanes' networks on its tap (real resistors and capacitors), driven with four lanes' common-mode current of a 500 V/µs ramp in each direction and with four true lines stepping together at the corner's supply. The phase margin comes from tap_loop, the buffer on the schematic with its loop broken at the feedback gate and the tap capacitor and four lanes' networks as its load.
+
+| Row | Limit | Typical | Worst of four corners | Bench |
+|---|---|---|---|---|
+| Bit errors through the held 500 V/µs triangle | 0 | 0 (tpd 4.05 ns) | 0 (tpd 6.00 ns at slow_hot, pwd 0.40 ns at slow_cold) | held_ramp |
+| Tap's held move, rising slope, four lanes at 500 V/µs | ≤ 50 mV | 2.8 mV | 3.9 mV (slow_hot) | tap_bias |
+| The same, falling slope | ≤ 50 mV | 3.0 mV | 4.6 mV (slow_hot) | tap_bias |
+| Lowest node or replica below the tap at rest | ≤ 600 mV | 377 mV | 532 mV (slow_cold) | tap_bias |
+| Highest node or replica above the tap at rest | ≤ 600 mV | 298 mV | 418 mV (slow_cold) | tap_bias |
+| Tap's peak move, four true lines rising together | ≤ 150 mV | 76.8 mV | 76.8 mV (typical) | tap_bias |
+| The same, falling together | ≤ 150 mV | 75.9 mV | 75.9 mV (typical) | tap_bias |
+| Quiet line's kick while four true lines rise together | ≤ 10 mV | 2.28 mV | 2.31 mV (slow_hot) | tap_bias |
+| The same while they fall together | ≤ 10 mV | 2.35 mV | 2.38 mV (slow_hot) | tap_bias |
+| Tap's output impedance at 10 kHz | ≤ 76 Ω | 6.6 Ω | 11.2 Ω (slow_hot) | tap_bias |
+| Tap buffer's phase margin, four lanes' load | ≥ 45° | 53.3° | 52.3° (fast_cold) | tap_loop |
+| Trip distance less 3σ at tap − 0.6 V and tap + 0.6 V, 30 samples | ≥ 40 mV | not judged | 67.1 mV (slow_cold, +0.6 V, trip_n_fall) | comparator |
+| Comparator delay for a 0.4 V pulse at tap − 0.6 V, tap and tap + 0.6 V | ≤ 4 ns | 2.14 ns | 3.37 ns (slow_cold, −0.6 V, comparator p falling) | comparator_delay |
+
+The channel model (model/channel_model.sv), the logic and its flows were judged in the same run, at the four corners where the row has them. The model's own figures come from Icarus with the parameters that its bench took from block runs at that corner on the extracted core. Model and transistors are compared on a short held-triangle deck at 20 and 500 V/µs (doc/datasheet.rst, section 6.2), and the model's erring slew is a figure of the model alone. The doc/datasheet.rst tables give every row at every corner.
+
+| Row | Limit | Typical | Worst of four corners | Bench |
+|---|---|---|---|---|
+| Model delay against the transistors, first 40 PRBS bits | ≤ 15% | 0.17% | 0.63% (fast_cold) | model |
+| Model's propagation delay, 127-bit PRBS | ≤ 8 ns | 3.95 ns | 5.85 ns (slow_hot) | model |
+| Model's pulse-width distortion | ≤ 1 ns | 0.05 ns | 0.10 ns (fast_cold) | model |
 | Model's bit errors | 0 | 0 | 0 | model |
-| Least ground slew at which the model errs | ≥ 20 V/µs | 600 V/µs | 330 V/µs (slow_cold) | model |
+| Least ground slew at which the model errs, 400 ns each way | ≥ 20 V/µs | 1600 V/µs | 900 V/µs (slow_cold) | model |
+| Model's tap move against the transistors', end of each slope | ≤ 0.5 mV | 0.06 mV | 0.26 mV (slow_hot) | model |
+| Model's node-pair common mode against the transistors' | ≤ 5 mV | 0.33 mV | 0.35 mV (fast_cold) | model |
+| Model's replica-pair common mode against the transistors' | ≤ 5 mV | 0.41 mV | 0.42 mV (fast_cold) | model |
+| Model's worst comparator delay during a triangle against the transistors' | ≤ 0.3 ns | 0.10 ns | 0.23 ns (slow_cold) | model |
 | Logic tests (RTL, gates, event-driven view, around the model) | 0 failures | 0 | no corner | logic_bench |
 | Unknown outputs after reset | 0 | 0 | no corner | logic_reset |
 | tx_refresh: setup and hold slack at slow and fast, violations | ≥ 0 ns, 0 | | setup 1.34 ns, hold 0.16 ns, 0 violations | flow_tx |
 | rx_watchdog: the same | ≥ 0 ns, 0 | | setup 9.08 ns, hold 0.19 ns, 0 violations | flow_rx |
 
-Two faults are planted in the channel's configuration, and that run caught both: the line driver's edge resistor ten times too long, which the model_delay row catches (the model's tpd 1290 ns at every corner), and the abort latches removed, which logic_bench catches (120 failures, all in the RTL view of the pulses test; doc/design_review.rst, section 8).
+At 500 V/µs the transistors' tap moved 0.97 mV at the end of the rising slope at typical and 1.70 mV at slow_hot, against 0.90 and 1.44 mV in the model, and the node pair's common mode ended the slopes at 2.160 V and 1.782 V at typical in both, to within 0.4 mV. The worst comparator delay during the 500 V/µs triangle was 3.18 ns in the transistors and 3.08 ns in the model at typical, and 4.67 and 4.44 ns at slow_cold.
 
-The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS).
+Three faults are planted in the channel's configuration: the line driver's edge resistor ten times too long, which the model_delay row catches, the abort latches removed, which logic_bench catches, and the tap buffer's Miller capacitors left out, which the tap_phase_margin row catches (12.5° on the patched copy). The run of commit 3d9304c caught the last two and missed the first (doc/failures.md, entry 35; doc/design_review.rst, section 8).
+
+The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS in the same run).
 
 Every "timestep too small" stop of the earlier runs began where a latch regenerated within one time step: the Newton iterates ran away until the kit's PSP103 model gave NaN, from which ngspice retries the step for OSDI devices (doc/failures.md, entries 12, 13 and 16 to 19). Nearly all of them were in the logic's kit flops. With the logic event-driven, one run still stopped on a comparator latch of the extracted core under the default charge tolerance, and a charge tolerance of 1 fC, below the charge of a latch node, ended it (entry 20). The same run at typical in both logic views gives the same figures within the integration error (doc/design_review.rst, section 6). The waveform below is from an earlier hand run of the prbs deck at typical with inner nodes saved (schematic, logic as kit cells): the refresh flips on the idle lines before the PRBS, each node's pulse of about ±610 mV against its replica, and the C-element holding while the two comparators disagree.
 
@@ -86,7 +110,7 @@ Every "timestep too small" stop of the earlier runs began where a latch regenera
 
 ## 4. Layout
 
-The receiver core (barrier with its replica barriers, rx_bias with the tap buffer, both comparators and the C-element with its buffer) is drawn by layout/receiver_core.py from the kit's PCells, with every wire drawn as an explicit path. It measures 112.5 µm by 169.9 µm. The passive array runs across the top, with the 2 pF tap capacitor at the centre and, beside it, the barrier pair, the replica barrier pair and the node and replica capacitors of each line. The line resistors and the divider lie below it, then the tap buffer, and comparator p and comparator n sit at the bottom, mirrored about the centre line, with the C-element between them. Line n is the mirror image of line p throughout.
+The receiver core (barrier with its replica barriers, node network, both comparators and the C-element with its buffer, and the shared bias with the tap buffer) is drawn by layout/receiver_core.py, from the lane slice of layout/lane.py and the shared bias of layout/shared_bias.py, with the kit's PCells, with every wire drawn as an explicit path. It measures 112.5 µm by 169.9 µm. The passive array runs across the top, with the 2 pF tap capacitor at the centre and, beside it, the barrier pair, the replica barrier pair and the node and replica capacitors of each line. The line resistors and the divider lie below it, then the tap buffer, and comparator p and comparator n sit at the bottom, mirrored about the centre line, with the C-element between them. Line n is the mirror image of line p throughout.
 
 Matching is drawn where the kick and the trip points depend on it. Each comparator's input pair is a common-centroid row (A B B A, with dummies at the ends), its latch pair is the same row directly below, and its load resistors are halves placed A B B A over their drains. Each comparator has a ptap guard ring, and its PMOS sit in an ntap ring. The node and replica resistors of each line lie side by side between dummies. The node and replica capacitors of each line form one column pair, and the replica barrier pair is drawn exactly as the line's barrier pair beside it, every capacitor with its top plate (TopMetal1) on the node, the replica or the transmit side and its bottom plate (Metal5) on vss or a barrier's middle node. A grounded TopMetal1 shield stands beside each pair. The extraction gives node_p 21.8 fF and replica_p 20.3 fF of wiring, and line n the same. The tap buffer's NMOS sit in a ptap ring and its PMOS in an ntap ring, with a Metal3 channel of its nets between them. Its input pair and its mirror are each one A B B A row, and each translinear copy sits directly above the output device that it copies. Its two Miller capacitors and the reference capacitor are drawn over its transistors.
 
@@ -95,6 +119,10 @@ Every port is labelled on metal in the top cell: tx_p, tx_n and tx_ground on Top
 The extraction holds 19 nets that carry no device, each of 2 to 8 fF to the substrate. Each was traced by the coordinates in its name to the lower-left corner of an rhigh body: the eight halves of the comparators' load resistors (about 6 fF each), the eight line and dummy resistors (2.1 fF each), and the tail bias and divider resistors (4.1 to 7.6 fF). Magic keeps each rhigh body, the poly under its salicide block, on a node of its own, so the body's capacitance to the substrate is not shared between the resistor's two ends. They cannot be drawn away, and the extraction leaves a few fF off each resistor's ends (about 3 fF on each comparator load node).
 
 ![Receiver core layout](doc/plots/receiver_core_layout.png)
+
+The four-lane core (layout/receiver_core_quad.py) measures 516.0 µm by 169.9 µm. Lanes 0 and 1 are the one-lane slice as drawn and lanes 2 and 3 their mirror images, with the shared bias (divider, 2 pF tap capacitor, reference capacitor, tap buffer and tail bias) in a column at the centre. A TopMetal1 vss shield on a Metal5 bridge stands in each gap between two lanes' passive arrays up to the transmit edge, and a Metal3 vss guard runs beside each comparator's outer edge, which took the extracted coupling of node_n0 to node_p1 from 0.22 fF to 0.03 fF. The vbias, vdd and vss tracks run from edge to edge, so that the outer lines see the same neighbours as the inner ones. The tap runs as an H-tree on TopMetal1 from the tap capacitor, with a direct Metal5 feed from the buffer. In a scratch RC extraction (not part of any run, as signoff's extraction is capacitance only) the tap capacitor reaches each lane's four resistors through 7.08 Ω, the same for the four lanes to within 1 mΩ, and the buffer reaches each lane through 27.2 Ω against 27.8 Ω in the one-lane core. The extraction gives 21.90 to 21.92 fF of wiring on each node and 20.64 fF on each replica in every lane, and 179.3 fF on the tap. Its 67 nets without a device are the one-lane core's 19 rhigh bodies with each lane's 16 repeated four times. signoff/receiver_quad.toml holds the core to DRC, LVS against circuits/receiver_core_quad.spice and 32 PRBS bits on the four lanes at once, on four phases of the sequence (0 errors at every corner, worst tpd 4.04 ns at slow_hot, `signoff run signoff/receiver_quad.toml` in the working tree on 24 December 2026, extracted), and one planted fault that only a four-lane drawing can make: lane 0's node_n track run on into lane 1's node_p track, which LVS catches as a short of the two ports.
+
+![Four-lane receiver core layout](doc/plots/receiver_core_quad_layout.png)
 
 ## 5. Set-up
 
@@ -128,10 +156,11 @@ Remake the datasheet's tables and plots from a finished `signoff run signoff/cha
     make datasheet-tables RUN_LABEL="the run's name"
     make datasheet-plots
 
-Build the receiver core's layout (build/layout/receiver_core.gds, from layout/receiver_core.py with the kit's PCells; KLayout's Python module is needed) and run its sign-off (DRC, LVS, extraction, its own pattern row and two planted faults):
+Build both receiver cores' layouts (build/layout/receiver_core.gds and build/layout/receiver_core_quad.gds, from the scripts in layout/ with the kit's PCells; KLayout's Python module is needed) and run their sign-offs (DRC, LVS, extraction, each core's own pattern row and its planted faults):
 
     make layout
     signoff run signoff/receiver.toml
+    signoff run signoff/receiver_quad.toml
 
 Run each block's shortest bench where process, passives and supply cross, and the prbs deck with the two sides' supplies crossed (outside CI, results in doc/crossings.md):
 
@@ -154,7 +183,7 @@ The repository is laid out as follows.
 | model/ | channel_model.sv, the timed real-number model of the channel, model_prbs.sv, the PRBS testbench of the model bench, and tests/, the logic's self-checking bench around the model |
 | flow/ | the OpenROAD flow of tx_refresh and rx_watchdog: the config and SDC of each, the shared ihp-sg13g2 settings, the timing and routing sessions, run.sh and its report reader |
 | benches/ | ngspice decks, the model bench (model.py and its block decks model_*.sp), the rig around the channel, the supply ramps and start time and the 1010 pattern that the channel decks share, the generated stimulus, measure.py, blocks.toml for the block benches that no row reads (`make blocks`, outside CI), crossings.toml for the crossed corners (`make crossings`) and views.toml for the comparison of the logic views (`make views`) |
-| layout/ | receiver_core.py, the KLayout script that draws the receiver core |
+| layout/ | the KLayout scripts of the receiver cores: drawing.py (layers, PCells, paths, vias, pins, rings), one file for each block (comparator.py, celement.py, tap_buffer.py), lane.py (one lane slice), shared_bias.py (divider, tap capacitor, tail bias and tap buffer), receiver_core.py (one lane) and receiver_core_quad.py (four lanes) |
 | scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output), layout plot (doc/plots/receiver_core_layout.png, from `make layout-plot`), the datasheet's plots (doc/plots/datasheet_*.png, from `make datasheet-plots`) and tables (doc/datasheet_tables.rst, from `make datasheet-tables`) |
 | signoff/ | channel.toml, receiver.toml, the locked limits and the pending list |
 | tests/ | known-answer tests of the measurements, the model bench, the flow report reader and the datasheet scripts with their cases, and the planted faults (tests/faults/) |

@@ -216,3 +216,47 @@ Each new bench was timed by `signoff sim` in the working tree on 24 December 202
 The model's held deck first ran the whole channel with the event-driven logic. Its pattern (an edge every 40 ns) never lets a refresh flip run, so the deck now drives the transmitter's line muxes with their selects low and the receiver core with set low, as the path deck does, at a quarter of the cost. The comparison figures stayed within a few tenths of their tolerances' scale (slow_cold: tap 0.227 and 0.241 mV, replicas 0.380 and 0.346 mV, delay 0.239 and 0.233 ns, whole channel first). The rest of the model bench is its block decks (tap 1.0 min, range 1.0, power-up 1.5, trip, path and C-element 0.7), the Icarus bisection of the erring slew (1.1 min) and the 40-bit channel deck (1.5 min).
 
 The new rows add about 12 minutes of one thread for held_ramp, about 30 for the 120 comparator samples at the range's ends, about 3 for the bias and delay benches, and about 26 for the model at four corners against attempt 9. The planted fault of the driver's resistor reruns the model at the four corners, about 32 minutes of one thread, after the spec group, and its four runs of about 8 minutes set the length of the fault phase.
+
+The model bench then ran its three transistor decks that need no parameter (power-up, the 40-bit reference and the held triangles) in a second worker beside the block decks, which took a corner at typical from about 8 to 3.2 minutes of wall time (4.7 minutes of one thread) in a `signoff sim` of the working tree.
+
+### 6.1 Attempt 10, the CI run of commit 3d9304c
+
+`.ci/run` on a clean clone of commit 3d9304c with an empty HOME (24 December 2026) took 38.1 minutes of wall time, against the 30 aimed at, and ended in SIGNOFF FAIL for channel.toml: supply_current stopped at typical (doc/failures.md, entry 34) and the planted fault of the driver's resistor was not caught (entry 35). receiver.toml ended in SIGNOFF PASS. The spec group took 1859 s and the faults 314 s. The spec group was bound by the machine's eight threads throughout: the wall times of its run folders, read from each folder's files, sum to about 247 minutes, which is 31 minutes on 8 threads. They are given below, in minutes of one thread.
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| powerup | 16 | 55.6 | 3.7 |
+| comparator (30 samples at both slow corners, at the tap and at ±0.6 V) | 180 | 54.1 | 0.5 |
+| model (two workers a corner) | 4 | 20.8 | 5.3 |
+| pulses | 8 | 19.9 | 2.6 |
+| ground_ramp (20 and 50 V/µs) | 8 | 18.0 | 3.0 |
+| prbs (100 and 200 Mb/s) | 8 | 15.0 | 2.3 |
+| triangle_static | 8 | 11.8 | 1.6 |
+| logic_gates | 4 | 11.7 | 3.0 |
+| held_ramp | 4 | 8.8 | 2.3 |
+| flow_tx and flow_rx | 2 | 7.8 | 4.0 |
+| pattern_1010 | 4 | 7.4 | 2.0 |
+| clock_stop | 4 | 6.7 | 1.7 |
+| logic_bench | 1 | 2.9 | 2.9 |
+| comparator_delay | 12 | 2.7 | 0.3 |
+| supply_current (stopped at 0.24 µs) | 1 | 2.4 | 2.4 |
+| kick, tap_bias, tap_loop | 16 | 1.5 | 0.2 |
+
+Against attempt 9 (1212 s for the spec group), the new rows add about 60 minutes of one thread (the 120 comparator samples at the range's ends, held_ramp, the bias and delay benches, and the model's comparison decks), and the channel decks' own CPU readings in this run were 0.79 to 1.49 minutes of one thread per simulated µs for prbs and powerup and 1.20 to 1.27 for held_ramp. Whether the tap buffer and the replica barriers in the extraction raised those against attempt 9 was not measured, as attempt 9's run folders were not kept. The locked rows alone (powerup, prbs, ground_ramp, the trip rows at the tap, supply_current, model_tpd, the logic and the flows) now need about 190 minutes of one thread, 24 minutes on 8 threads before the build, the tests and the faults. Narrowing the comparator bench's ramp from ±0.2 V to ±0.15 V was weighed to save about 11 minutes of one thread and dropped, because the samples at tap − 0.6 V reach trip points of up to 162 mV.
+
+## 7. The four-lane channel
+
+The four-lane channel (circuits/channel_quad.spice) holds four transmitters, the four-lane receiver core (four lane slices around one shared bias) and the eight logic blocks of the four lanes in one d_cosim instance. Before any row moved to it, the first 0.8 µs of benches/prbs_quad.sp (supply ramps, the common reset release, the aligned refresh before the data and 355 ns of PRBS on four phases of the sequence) was run by hand on the schematic of the four-lane core on 24 December 2026, from the deck that `signoff sim signoff/quad.toml prbs_quad --schematic` wrote, with the transient cut at 0.8 µs and `rusage all` added. Eight runs were started together, four copies at typical and four at fast_cold, each in its own folder. The one-lane prbs deck was then run the same way, from the deck of `signoff sim signoff/channel.toml prbs --schematic --at bitrate=1e8` (the one-lane core's schematic). Both use the [spice] options of channel.toml (chgtol of 1 fC, xtrtol of 7). Time points and iterations come from ngspice's rusage, which gave the same counts for every copy of a run, and min/µs from the deck's own CPU reading.
+
+| Deck | View | Corner | Time points | Rejected | Newton iterations | min/µs (four copies) |
+|---|---|---|---|---|---|---|
+| prbs_quad | schematic | typical | 10919 | 2390 | 42900 | 3.29 to 3.41 |
+| prbs_quad | schematic | fast_cold | 10696 | 2181 | 42457 | 3.30 to 3.34 |
+| prbs | schematic | typical | 7761 | 1755 | 29387 | 0.54 to 0.57 |
+| prbs | schematic | fast_cold | 7031 | 1267 | 27473 | 0.50 to 0.54 |
+
+The four-lane prefix costs 6.0 times the one-lane prefix at typical and 6.4 times at fast_cold, not the 4 times that the plan assumed. It takes 1.4 to 1.5 times the time points, because the four lanes' edges do not line up and each one shortens the step, and each time point costs about 4.3 times as much (14.7 against 3.4 ms of one thread), about the ratio of the analog devices.
+
+### 7.1 Each four-lane deck
+
+The whole four-lane decks have not been timed yet: a first round of `signoff sim signoff/quad.toml BENCH --schematic` runs in the working tree was stopped before its figures were read, and no four-lane deck has run on the extracted four-lane core. At the prefix's 3.3 minutes of one thread per simulated µs on the schematic, one 1.74 µs PRBS run of the four lanes would take about 6 minutes of one thread, against about 1 for the one-lane deck, before the extraction's wiring is added. signoff/quad.toml is therefore not run by .ci/run, and its rows stand in signoff/pending.

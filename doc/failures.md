@@ -90,7 +90,7 @@ In the CI run of commit bb3d2a2, the first with the channel simulated on the ext
 
 ## 17. Fault builds racing in the temporary folder
 
-In the CI run of commit bb3d2a2 the build of the fault replica_tied_to_node failed, which signoff counts as no catch, while it had passed in the working tree. signoff builds the planted faults in parallel, and the kit's PCell library writes each preprocessed module to the temporary folder under a fixed name (for example via_stack_code_pre.py) and deletes it after loading, so one layout run deleted the file that the other was loading. layout/receiver_core.py now sets Python's temporary folder to a fresh folder of its own before the library is imported and removes it at exit. Two layout runs started together both finished, and in the CI run of commit c20c3ed both faults were caught.
+In the CI run of commit bb3d2a2 the build of the fault replica_tied_to_node failed, which signoff counts as no catch, while it had passed in the working tree. signoff builds the planted faults in parallel, and the kit's PCell library writes each preprocessed module to the temporary folder under a fixed name (for example via_stack_code_pre.py) and deletes it after loading, so one layout run deleted the file that the other was loading. The layout script (now layout/drawing.py, which every layout script imports) sets Python's temporary folder to a fresh folder of its own before the library is imported and removes it at exit. Two layout runs started together both finished, and in the CI run of commit c20c3ed both faults were caught.
 
 ## 18. The fast_cold stop read, and cheaper settings tried
 
@@ -154,7 +154,7 @@ The timer took the gates that form pending, which open the abort latches, for cl
 
 ## 30. A held ground ramp moved the shared tap out of the comparators' range
 
-The plan counted only the node's move against its replica under a ground ramp (R·C_s·S, about 0.1 V at 100 V/µs). It missed the tap. Every barrier's common-mode current returns through the node and replica resistors to the divider tap, whose Thevenin resistance was 20.5 kΩ at typical and about 30 kΩ with wcs rhigh at −40 °C, so the tap, and with it every node and replica, followed the ramp. The held_ramp deck (127-bit PRBS with a triangle held 400 ns each way, 100 ns into the PRBS) was run at slow_cold at 100 V/µs on the extracted core as it stood on 24 December 2026 (`signoff sim signoff/channel.toml held_ramp --corner slow_cold --at ground_slew=100`, then rerun by hand in its run folder with the tap, nodes, replicas and comparator outputs saved). The tap moved from 1.337 V at rest to 1.828 V at the end of the rising slope (40 V of transmit ground) and down to 0.880 V at the end of the falling one. Delays stayed near 5.5 ns until 260 ns into the falling slope, when the tap had fallen below about 1.0 V. There the NMOS input pairs starved their tails, a data edge 660 ns into the triangle took 8.2 ns, and edges from 690 ns on took 86 to 166 ns. The run had 66 bit errors and a tpd of 166 ns. The fix is a buffered tap at 0.6 vdd that sinks and sources four lanes' current, replica barriers, and node and replica resistors of half the length (circuits/rx_bias.spice, circuits/tap_buffer.spice, circuits/barrier.spice, doc/design_review.rst section 9).
+The plan counted only the node's move against its replica under a ground ramp (R·C_s·S, about 0.1 V at 100 V/µs). It missed the tap. Every barrier's common-mode current returns through the node and replica resistors to the divider tap, whose Thevenin resistance was 20.5 kΩ at typical and about 30 kΩ with wcs rhigh at −40 °C, so the tap, and with it every node and replica, followed the ramp. The held_ramp deck (127-bit PRBS with a triangle held 400 ns each way, 100 ns into the PRBS) was run at slow_cold at 100 V/µs on the extracted core as it stood on 24 December 2026 (`signoff sim signoff/channel.toml held_ramp --corner slow_cold --at ground_slew=100`, then rerun by hand in its run folder with the tap, nodes, replicas and comparator outputs saved). The tap moved from 1.337 V at rest to 1.828 V at the end of the rising slope (40 V of transmit ground) and down to 0.880 V at the end of the falling one. Delays stayed near 5.5 ns until 260 ns into the falling slope, when the tap had fallen below about 1.0 V. There the NMOS input pairs starved their tails, a data edge 660 ns into the triangle took 8.2 ns, and edges from 690 ns on took 86 to 166 ns. The run had 66 bit errors and a tpd of 166 ns. The fix is a buffered tap at 0.6 vdd that sinks and sources four lanes' current, replica barriers, and node and replica resistors of half the length (circuits/shared_bias.spice, circuits/node_network.spice, circuits/tap_buffer.spice, circuits/barrier.spice, doc/design_review.rst section 9).
 
 ## 31. Tap buffer: slewing after the triangle's peak, and a thin phase margin
 
@@ -167,3 +167,27 @@ The comparator bench and the model's trip deck ramped each node about vdd/2, whi
 ## 33. Channel model: an edge that could not show a decision counted as undecided
 
 The model bench finds the span in which the comparators decide by sending the model's node pulses at eleven common-mode levels from the tap − 0.9 V upwards. Below the span a comparator holds whatever state it had, so at the first level inside the span one comparator could already sit where the first pulse sends it, and that edge was counted as undecided. At slow_cold and slow_hot on the extracted core the span's floor read −0.45 V, while the same comparator decided the other edge there and the trip and delay benches decided at −0.6 V. An edge whose output already sits at its target before the pulse is now left out, and the floor reads −0.6 V at both slow corners, with 0.30 and 0.39 ns of added delay there.
+
+## 34. supply_current stopped in a kit buffer of the rig
+
+In the CI run of commit 3d9304c, supply_current at typical, the one channel deck besides logic_gates that runs the logic as kit cells at transistor level, stopped with "timestep too small" at 243.7 ns, naming an inner node of the kit buffer that drives reset_rx_n. Its run folder was rerun by hand, four runs on the machine: unchanged, it stopped at the same instant. With method=gear it finished (1.798 mA), with a longest step of 0.5 ns it finished (1.802 mA), and with chgtol of 0.1 fC it finished (1.801 mA) in about 12 minutes against 9.3. The same deck in the working tree, whose extracted nets are named after the new subcircuit hierarchy and so are ordered differently, finished unchanged (1.802 mA). The stop is the one of entries 12 and 20: a kit cell's inner node holds a few fF, so the 1 fC charge tolerance lets its truncation error reach about half a volt and nothing shortens the step while it regenerates. The deck now sets chgtol to 0.1 fC for itself.
+
+## 35. A stopped comparison deck hid the model's delay under a planted fault
+
+In the CI run of commit 3d9304c the planted fault of the driver's edge resistor (ten times too long) was not caught. Under the fault the model bench's held-triangle deck, whose transmit side reaches 200 V at the 500 V/µs peak, stopped with "timestep too small" at the transmit Schmitt input at typical and at one more corner. The bench then exited non-zero, so signoff read the run as one without figures, and model_delay, the row that the fault must fail, had no value at those corners. The held deck feeds only the comparison rows. The bench now runs the two comparison decks (the 40-bit reference PRBS and the held triangles) as optional parts: a failed one leaves out only its own figures, with the reason on stderr, so that its rows read as not measured and fail, while the model's own figures, which come from the block decks and Icarus, still stand. A failed block deck still exits non-zero with no figure.
+
+## 36. Comparator noise estimate on the balanced latch
+
+The comparator_noise bench (outside CI, no row) takes the preamp's gain and noise with the latch holding a state, which its .nodeset lines were meant to give. Rerun on 24 December 2026 with the tap at 0.6 vdd (`make noise`), the operating point settled on the balanced latch at typical, slow_hot and slow_cold (latch_v near 10 nV, gain 2 dB against about 10 dB held), and the bench printed no input noise there. The run log shows why: ngspice 45 ignores both .nodeset lines as set on a non-existent node, so dynamic gmin stepping chose the point. An input offset of 10 or 20 mV tried by hand in the run folder gave a held state at some corners and not at others. The noise estimate is left out of the datasheet's tables until the bench sets the latch state in a way that the simulator honours.
+
+## 37. Four-lane core: a Metal5 plate that needed slits
+
+In the one-lane core the node shunts' vss plates end on the tap capacitor's bottom plate. The first drawing of the four-lane core, which has one tap capacitor in the shared bias and none in the lanes, put a Metal5 plate of the capacitor's outline in each lane's bay to join those plates, and the kit's DRC flagged it under Slt.c.M5, as a Metal5 area that wide needs slits. Each lane's bay now joins them with a Metal5 bar as high as the lowest row of capacitors, tied down to the lane's ring (layout/receiver_core_quad.py, draw_lane_bay), and the core is DRC clean.
+
+## 38. Four-lane core: one lane's node facing the next lane's
+
+The first extraction of the four-lane core (the pex check of signoff/receiver_quad.toml, 24 December 2026) showed about 0.22 fF between a node line of one lane and a node line of the next, where two lanes' comparators stand side by side, so a lane's node could be kicked by its neighbour's edges. A vss line on Metal3 now runs beside every comparator's outer edge, over the height of the node lines, so that no node faces another lane's and the outer lanes' nodes see the same neighbours as the inner ones; in the next extraction the coupling between lanes was about 0.03 fF.
+
+## 39. The four-lane model slowed the one-lane model tests threefold
+
+The four-lane wrapper, channel_model_quad, first went into model/channel_model.sv beside channel_model. The model tests compiled that file without naming their top module, so Icarus took the uninstantiated wrapper as a second root and ran its four lanes and tap beside the test, one loop a step: the pulses test took 386 s against 122 s before, which the CI run of `make test` would have paid in full. The wrapper now has a file of its own, model/channel_model_quad.sv, and every model test is compiled with its top module named (-s), as the model bench already was.
