@@ -649,7 +649,12 @@ the CI run of commit 3d9304c (extracted receiver core, doc/cost.md, attempt
      - The four-lane channel's cost is measured on a prefix before any
        row moves to it. Its triangle and power-up cases become make
        targets.
-     - Not built yet. The four-lane channel stands in signoff/pending.
+     - The prefix of the four-lane PRBS deck was run on the schematic at
+       typical and fast_cold beside the one-lane deck (doc/cost.md,
+       section 7): 3.3 against 0.5 to 0.6 minutes of one thread per
+       simulated µs, six times and not four. The triangle and power-up
+       cases are make targets (``make quad-extra``), not yet run. No
+       four-lane row runs in CI; they stand in signoff/pending.
    * - 34
      - Idle lanes share clock_tx and reset_tx_n, so they refresh on one
        clock edge. Four true lines then switch together, up to 1.08 pC at
