@@ -39,12 +39,12 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The figures below come from the CI run of commit 3d9304c (attempt 10 in doc/cost.md, clean clone, 38.1 minutes), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. That run ended in SIGNOFF FAIL for two reasons that do not touch the figures below: supply_current stopped at typical with "timestep too small" in a kit buffer of the rig, and the planted fault of the driver's resistor was not caught, because a comparison deck of the model bench stopped under it and took the bench's every figure with it (doc/failures.md, entries 34 and 35). The supply current comes from `signoff sim signoff/channel.toml supply_current --corner typical` on the working tree after it (same extracted core). The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
+The figures below come from the CI run of commit 9a7663d (attempt 11 in doc/cost.md, clean clone, 62.5 minutes, SIGNOFF PASS on channel.toml, receiver.toml and receiver_quad.toml), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
 | PRBS bit errors, 127 bits at 100 Mb/s | 0 | 0 | 0 | prbs |
-| Propagation delay | ≤ 8 ns | 3.95 ns | 5.83 ns (slow_hot) | prbs |
+| Propagation delay | ≤ 8 ns | 3.94 ns | 5.83 ns (slow_hot) | prbs |
 | Pulse-width distortion | ≤ 1 ns | 0.07 ns | 0.12 ns (slow_cold) | prbs |
 | Bit errors through a 10 V triangle at 20 V/µs | 0 | 0 | 0 | ground_ramp |
 | Last wrong output after a supply ramp | ≤ 1 µs | 0.39 µs | 0.49 µs (fast_cold, transmit side ramped, data 0) | powerup |
@@ -91,8 +91,8 @@ The channel model (model/channel_model.sv), the logic and its flows were judged 
 | Least ground slew at which the model errs, 400 ns each way | ≥ 20 V/µs | 1600 V/µs | 900 V/µs (slow_cold) | model |
 | Model's tap move against the transistors', end of each slope | ≤ 0.5 mV | 0.06 mV | 0.26 mV (slow_hot) | model |
 | Model's node-pair common mode against the transistors' | ≤ 5 mV | 0.33 mV | 0.35 mV (fast_cold) | model |
-| Model's replica-pair common mode against the transistors' | ≤ 5 mV | 0.41 mV | 0.42 mV (fast_cold) | model |
-| Model's worst comparator delay during a triangle against the transistors' | ≤ 0.3 ns | 0.10 ns | 0.23 ns (slow_cold) | model |
+| Model's replica-pair common mode against the transistors' | ≤ 5 mV | 0.42 mV | 0.42 mV (fast_cold) | model |
+| Model's worst comparator delay during a triangle against the transistors' | ≤ 0.3 ns | 0.10 ns | 0.25 ns (slow_cold) | model |
 | Logic tests (RTL, gates, event-driven view, around the model) | 0 failures | 0 | no corner | logic_bench |
 | Unknown outputs after reset | 0 | 0 | no corner | logic_reset |
 | tx_refresh: setup and hold slack at slow and fast, violations | ≥ 0 ns, 0 | | setup 1.34 ns, hold 0.16 ns, 0 violations | flow_tx |
@@ -100,7 +100,7 @@ The channel model (model/channel_model.sv), the logic and its flows were judged 
 
 At 500 V/µs the transistors' tap moved 0.97 mV at the end of the rising slope at typical and 1.70 mV at slow_hot, against 0.90 and 1.44 mV in the model, and the node pair's common mode ended the slopes at 2.160 V and 1.782 V at typical in both, to within 0.4 mV. The worst comparator delay during the 500 V/µs triangle was 3.18 ns in the transistors and 3.08 ns in the model at typical, and 4.67 and 4.44 ns at slow_cold.
 
-Three faults are planted in the channel's configuration: the line driver's edge resistor ten times too long, which the model_delay row catches, the abort latches removed, which logic_bench catches, and the tap buffer's Miller capacitors left out, which the tap_phase_margin row catches (12.5° on the patched copy). The run of commit 3d9304c caught the last two and missed the first (doc/failures.md, entry 35; doc/design_review.rst, section 8).
+Three faults are planted in the channel's configuration: the line driver's edge resistor ten times too long, which the model_delay row catches, the abort latches removed, which logic_bench catches, and the tap buffer's Miller capacitors left out, which the tap_phase_margin row catches (12.5° on the patched copy). The run of commit 3d9304c caught the last two and missed the first (doc/failures.md, entry 35; doc/design_review.rst, section 8); the run of commit 9a7663d caught all three (model_delay 1289.9 ns at every corner under the first).
 
 The receiver core alone (`signoff run signoff/receiver.toml`, extracted) passes DRC and LVS, receives a 32-bit PRBS on its transmit plates with zero errors at all four corners, and catches both of its planted faults (SIGNOFF PASS in the same run).
 

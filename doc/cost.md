@@ -244,6 +244,33 @@ The model bench then ran its three transistor decks that need no parameter (powe
 
 Against attempt 9 (1212 s for the spec group), the new rows add about 60 minutes of one thread (the 120 comparator samples at the range's ends, held_ramp, the bias and delay benches, and the model's comparison decks), and the channel decks' own CPU readings in this run were 0.79 to 1.49 minutes of one thread per simulated µs for prbs and powerup and 1.20 to 1.27 for held_ramp. Whether the tap buffer and the replica barriers in the extraction raised those against attempt 9 was not measured, as attempt 9's run folders were not kept. The locked rows alone (powerup, prbs, ground_ramp, the trip rows at the tap, supply_current, model_tpd, the logic and the flows) now need about 190 minutes of one thread, 24 minutes on 8 threads before the build, the tests and the faults. Narrowing the comparator bench's ramp from ±0.2 V to ±0.15 V was weighed to save about 11 minutes of one thread and dropped, because the samples at tap − 0.6 V reach trip points of up to 162 mV.
 
+### 6.2 Attempt 11, the CI run of commit 9a7663d
+
+`.ci/run` on a clean clone of commit 9a7663d with an empty HOME (24 December 2026, 21:37 to 22:40) took 62.5 minutes of wall time and 426 minutes of user time, against the 30 aimed at, and all three configurations ended in SIGNOFF PASS: channel.toml with 61 of 61 spec items in 2902 s and the three planted faults caught in 570 s (driver_resistor_length 9.5 minutes, missing_abort 2.5, missing_compensation 0.2), receiver.toml in 36 s and receiver_quad.toml in 117 s. The spec group was bound by the eight threads throughout. Its runs, each timed from its command file to its last file in the run folder, sum to 384 minutes of one thread, 48 minutes on 8 threads:
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| comparator (30 samples at both slow corners, at the tap and at ±0.6 V) | 180 | 85.8 | 0.8 |
+| powerup | 16 | 70.5 | 5.0 |
+| pulses | 8 | 30.4 | 4.0 |
+| model (two workers a corner) | 4 | 26.4 | 6.8 |
+| ground_ramp (20 and 50 V/µs) | 8 | 26.4 | 4.0 |
+| supply_current (chgtol 0.1 fC, logic as kit cells) | 1 | 24.2 | 24.2 |
+| prbs (100 and 200 Mb/s) | 8 | 22.5 | 3.1 |
+| triangle_static | 8 | 20.7 | 2.9 |
+| logic_gates | 4 | 20.3 | 5.1 |
+| held_ramp | 4 | 13.7 | 3.5 |
+| pattern_1010 | 4 | 12.7 | 3.6 |
+| clock_stop | 4 | 10.7 | 3.0 |
+| comparator_delay | 12 | 4.9 | 0.6 |
+| flow_tx and flow_rx | 2 | 8.4 | 4.2 |
+| logic_bench | 1 | 3.6 | 3.6 |
+| tap_bias, kick, tap_loop | 16 | 2.8 | 0.4 |
+
+Against attempt 10, every deck took about 1.5 times as long (prbs 1.55 to 1.75 minutes of one thread per simulated µs at 100 Mb/s against 0.79 to 1.49, held_ramp 1.89 to 2.03 against 1.20 to 1.27, the comparator samples 29 s against 18 s on average), except supply_current, which now runs to its end (24.2 minutes) where attempt 10 stopped at 0.24 µs. To tell the commit from the machine, the one-lane prbs deck at typical and 100 Mb/s was run by `signoff sim` on clean clones of commit 3d9304c (attempt 10) and of commit 9a7663d side by side, alone on the machine, after this run: 2.26 and 2.36 minutes of one thread per simulated µs, the same within the spread, and tpd 3.945 ns on both. Its first 0.8 µs, run by hand as in section 7, took 1.78 minutes per µs, against 0.54 to 0.57 measured there earlier the same day. The split of the receive core and the four-lane work did not change the one-lane decks' cost; this machine's speed for one thread varied by about three times during the day, and the whole run's wall time with it.
+
+The 30 minutes are out of reach on this machine without leaving out rows: the benches of the locked rows alone (powerup, prbs, ground_ramp, the 60 comparator samples at the tap, supply_current, model, logic_bench, logic_reset and the flows) took about 210 minutes of one thread in this run, 26 minutes on 8 threads, before the project's own rows, the build, the tests, the faults and the drawn cores. ci_time stands in signoff/pending with the figures of attempts 10 and 11.
+
 ## 7. The four-lane channel
 
 The four-lane channel (circuits/channel_quad.spice) holds four transmitters, the four-lane receiver core (four lane slices around one shared bias) and the eight logic blocks of the four lanes in one d_cosim instance. Before any row moved to it, the first 0.8 µs of benches/prbs_quad.sp (supply ramps, the common reset release, the aligned refresh before the data and 355 ns of PRBS on four phases of the sequence) was run by hand on the schematic of the four-lane core on 24 December 2026, from the deck that `signoff sim signoff/quad.toml prbs_quad --schematic` wrote, with the transient cut at 0.8 µs and `rusage all` added. Eight runs were started together, four copies at typical and four at fast_cold, each in its own folder. The one-lane prbs deck was then run the same way, from the deck of `signoff sim signoff/channel.toml prbs --schematic --at bitrate=1e8` (the one-lane core's schematic). Both use the [spice] options of channel.toml (chgtol of 1 fC, xtrtol of 7). Time points and iterations come from ngspice's rusage, which gave the same counts for every copy of a run, and min/µs from the deck's own CPU reading.
