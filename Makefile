@@ -231,6 +231,17 @@ datasheet-plots:
 
 .PHONY: datasheet-plots
 
+# doc/plots/datasheet_quad_*.png, the same way from a finished sign-off run of
+# signoff/quad.toml.
+QUAD_RUN ?= build/signoff/quad
+
+quad-plots:
+	@$(PYTHON) -c "import matplotlib" 2>/dev/null || \
+	    { echo "quad-plots needs matplotlib: $(PYTHON) -m pip install matplotlib" >&2; exit 1; }
+	$(PYTHON) scripts/plot_quad.py $(QUAD_RUN) doc/plots
+
+.PHONY: quad-plots
+
 # doc/datasheet_tables.rst is committed; remade by hand like the plots.
 # RUN_LABEL names RUN in the tables (for example "the CI run of commit
 # abc1234"), and NOISE_RUN is a 'signoff sim' of comparator_noise at the

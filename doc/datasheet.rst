@@ -456,3 +456,117 @@ against circuits/receiver_core.spice (signoff/receiver.toml).
 .. figure:: plots/receiver_core_layout.png
 
    Receiver core layout.
+
+11. Four lanes on a shared bias
+===============================
+
+The four-lane channel (circuits/channel_quad.spice) carries four bitstreams
+on one receive bias: four lane slices, each the one-lane channel's barrier,
+node network, comparators and C-element, around one shared bias (divider,
+tap buffer, 2 pF tap capacitor and tail bias), with a transmitter, refresh
+encoder and watchdog for each lane. Its pins are those of section 2, with
+data_in0 to data_in3 and data_out0 to data_out3 in place of data_in and
+data_out; supplies, clocks and resets are shared. The lanes' refresh
+encoders share clock_tx and reset_tx_n, so idle lanes refresh together, and
+four true lines then switch on one clock edge.
+
+The characteristics below come from one sign-off run of signoff/quad.toml
+at commit 32cb984 (24 December 2026, by hand, 46 minutes on 8 threads), on
+Magic's capacitance extraction of the drawn four-lane core with the rest of
+the channel as schematic and the logic event-driven. Each figure is the worst
+lane's. The rows are the project's own, held to the one-lane limits; they
+are not run by CI (README.md, section 5, gives why).
+
+.. list-table:: Four-lane characteristics
+   :header-rows: 1
+   :widths: 44 14 14 28
+
+   * - Parameter
+     - Limit
+     - Typical
+     - Worst of four corners
+   * - PRBS bit errors, four lanes on four phases, 127 bits at 100 Mb/s
+     - 0
+     - 0
+     - 0
+   * - Propagation delay, worst lane
+     - ≤ 8 ns
+     - 4.01 ns
+     - 5.84 ns (slow_hot)
+   * - Pulse-width distortion, worst lane
+     - ≤ 1 ns
+     - 0.12 ns
+     - 0.19 ns (slow_cold)
+   * - Bit errors through a ground triangle held 400 ns each way at
+       500 V/µs, four lanes on PRBS
+     - 0
+     - 0
+     - 0
+   * - Wrong output spans through that triangle, every lane static at 1
+     - 0
+     - 0
+     - 0
+   * - Wrong output spans, every lane static at 0 and at 1, refresh aligned
+     - 0
+     - 0
+     - 0
+   * - Quiet line's kick while the other line of four lanes flips together
+     - ≤ 10 mV
+     - 2.06 mV
+     - 2.07 mV (slow_hot)
+   * - Tap's largest move under aligned refresh
+     - ≤ 150 mV
+     - 71.4 mV
+     - 98.2 mV (slow_hot)
+   * - Tap buffer's phase margin on the four-lane load
+     - ≥ 45°
+     - 53.0°
+     - 52.0° (fast_cold)
+   * - Current per lane, all rails, 1010 at 100 Mb/s on every lane
+     - ≤ 3 mA
+     - 1.51 mA
+     - typical only
+   * - Four-lane model's delay against the transistors, worst lane
+     - ≤ 15%
+     - 1.47%
+     - 1.47% (typical)
+   * - Four-lane model's shared tap move against the transistors'
+     - ≤ 0.5 mV
+     - 0.05 mV
+     - 0.16 mV (slow_cold)
+   * - Four-lane model's node and replica common mode against the
+       transistors'
+     - ≤ 5 mV
+     - 0.43 mV
+     - 0.45 mV (slow_cold)
+   * - Four-lane model's worst comparator delay during a triangle against
+       the transistors'
+     - ≤ 0.3 ns
+     - 0.13 ns
+     - 0.34 ns (slow_cold), not met
+
+The current per lane is a quarter of the four-lane deck's analog supplies
+plus the logic rails of the one-lane deck with its logic as kit cells. The
+four-lane model takes its parameters from the one-lane core's block runs at
+each corner and drives one shared tap with the four lanes' summed current;
+its comparator delay on the 500 V/µs triangle at slow_cold falls 0.34 ns
+short of the transistors' and stands open.
+
+The four-lane core measures 516.0 µm by 169.9 µm: lanes 0 and 1 are the
+one-lane slice and lanes 2 and 3 its mirror image, with the shared bias at
+the centre and a grounded shield between neighbouring lanes' transmit plates.
+It passes the kit's DRC deck and LVS against circuits/receiver_core_quad.spice
+(signoff/receiver_quad.toml).
+
+.. figure:: plots/datasheet_quad_held.png
+
+   The four lanes through the held 500 V/µs triangle at typical, and the
+   shared tap's move at every corner.
+
+.. figure:: plots/datasheet_quad_delays.png
+
+   Each lane's propagation delay on the PRBS and through the held triangle.
+
+.. figure:: plots/receiver_core_quad_layout.png
+
+   Four-lane receiver core layout.

@@ -614,9 +614,13 @@ slow_cold, while the channel model put its limit at 330 V/µs. The plan was
 then read again for a receive bias that holds a 500 V/µs ramp with four lanes
 on one tap, by reading and hand calculation, and the fixes below were
 simulated before the rows were written. Each finding gives the failing case,
-its fix and what covers it. Every row named below was met at every corner in
-the CI run of commit 3d9304c (extracted receiver core, doc/cost.md, attempt
-10), whose figures README.md section 3 gives.
+its fix and what covers it. Every row of channel.toml named below was met at
+every corner in the CI run of commit 9a7663d (extracted receiver core,
+doc/cost.md, attempt 11), whose figures README.md section 3 gives. The rows of
+quad.toml named below ran in a whole sign-off run of that configuration by
+hand on the extracted four-lane core at commit 32cb984 (24 December 2026),
+which README.md section 5
+gives; quad.toml is not run by CI.
 
 .. list-table::
    :header-rows: 1
@@ -652,9 +656,12 @@ the CI run of commit 3d9304c (extracted receiver core, doc/cost.md, attempt
      - The prefix of the four-lane PRBS deck was run on the schematic at
        typical and fast_cold beside the one-lane deck (doc/cost.md,
        section 7): 3.3 against 0.5 to 0.6 minutes of one thread per
-       simulated µs, six times and not four. The triangle and power-up
-       cases are make targets (``make quad-extra``), not yet run. No
-       four-lane row runs in CI; they stand in signoff/pending.
+       simulated µs, six times and not four. Each four-lane bench was
+       then timed at typical on the extracted core (section 7.1): the
+       rows of quad.toml need about 345 minutes of one thread, so
+       quad.toml is not run by CI and stands in signoff/pending as such.
+       The triangle, aggressor and power-up cases are make targets
+       (``make quad-extra``), whose runs README.md section 5 lists.
    * - 34
      - Idle lanes share clock_tx and reset_tx_n, so they refresh on one
        clock edge. Four true lines then switch together, up to 1.08 pC at
@@ -664,8 +671,11 @@ the CI run of commit 3d9304c (extracted receiver core, doc/cost.md, attempt
      - The bias block bench steps four true lines together at the corner's
        supply and holds the tap's answer and a quiet line's kick.
      - Rows ``tap_refresh_up``, ``tap_refresh_down``,
-       ``kick_aligned_up`` and ``kick_aligned_down``. The four-lane
-       channel's own idle rows are not built yet.
+       ``kick_aligned_up`` and ``kick_aligned_down``, and on the
+       four-lane channel rows ``idle_quad``, ``idle_quad_kick`` and
+       ``idle_quad_tap`` of quad.toml (every lane static at 0 and at 1
+       after one reset release): 0 wrong spans, kick at most 2.07 mV and
+       the tap's move at most 98.2 mV at every corner.
    * - 35
      - A bracket of the transistors at multiples of the model's erring
        slew reaches triangle peaks of hundreds of volts, where the solver's
@@ -683,7 +693,10 @@ the CI run of commit 3d9304c (extracted receiver core, doc/cost.md, attempt
      - The tap is modelled once per shared bias, driven by the summed
        current of the lanes on it, from a curve of its move against current
        to twice the four-lane design current in both directions.
-     - The model's tap figures against the transistors on the held ramp.
+     - The model's tap figures against the transistors on the held ramp,
+       and on the four-lane channel row ``model_quad_held_tap`` of
+       quad.toml (the four-lane model's one tap against the four-lane
+       transistors, at most 0.16 mV at every corner).
    * - 37
      - A level-shifted input does not reach the range at ss, 2.7 V and
        −40 °C, and a complementary input changes its trip distance across

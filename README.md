@@ -120,11 +120,57 @@ The extraction holds 19 nets that carry no device, each of 2 to 8 fF to the subs
 
 ![Receiver core layout](doc/plots/receiver_core_layout.png)
 
-The four-lane core (layout/receiver_core_quad.py) measures 516.0 µm by 169.9 µm. Lanes 0 and 1 are the one-lane slice as drawn and lanes 2 and 3 their mirror images, with the shared bias (divider, 2 pF tap capacitor, reference capacitor, tap buffer and tail bias) in a column at the centre. A TopMetal1 vss shield on a Metal5 bridge stands in each gap between two lanes' passive arrays up to the transmit edge, and a Metal3 vss guard runs beside each comparator's outer edge, which took the extracted coupling of node_n0 to node_p1 from 0.22 fF to 0.03 fF. The vbias, vdd and vss tracks run from edge to edge, so that the outer lines see the same neighbours as the inner ones. The tap runs as an H-tree on TopMetal1 from the tap capacitor, with a direct Metal5 feed from the buffer. In a scratch RC extraction (not part of any run, as signoff's extraction is capacitance only) the tap capacitor reaches each lane's four resistors through 7.08 Ω, the same for the four lanes to within 1 mΩ, and the buffer reaches each lane through 27.2 Ω against 27.8 Ω in the one-lane core. The extraction gives 21.90 to 21.92 fF of wiring on each node and 20.64 fF on each replica in every lane, and 179.3 fF on the tap. Its 67 nets without a device are the one-lane core's 19 rhigh bodies with each lane's 16 repeated four times. signoff/receiver_quad.toml holds the core to DRC, LVS against circuits/receiver_core_quad.spice and 32 PRBS bits on the four lanes at once, on four phases of the sequence (0 errors at every corner, worst tpd 4.04 ns at slow_hot, `signoff run signoff/receiver_quad.toml` in the working tree on 24 December 2026, extracted), and one planted fault that only a four-lane drawing can make: lane 0's node_n track run on into lane 1's node_p track, which LVS catches as a short of the two ports.
+The four-lane core (layout/receiver_core_quad.py) measures 516.0 µm by 169.9 µm. Lanes 0 and 1 are the one-lane slice as drawn and lanes 2 and 3 their mirror images, with the shared bias (divider, 2 pF tap capacitor, reference capacitor, tap buffer and tail bias) in a column at the centre. A TopMetal1 vss shield on a Metal5 bridge stands in each gap between two lanes' passive arrays up to the transmit edge, and a Metal3 vss guard runs beside each comparator's outer edge, which took the extracted coupling of node_n0 to node_p1 from 0.22 fF to 0.03 fF. The vbias, vdd and vss tracks run from edge to edge, so that the outer lines see the same neighbours as the inner ones. The tap runs as an H-tree on TopMetal1 from the tap capacitor, with a direct Metal5 feed from the buffer. In a scratch RC extraction (not part of any run, as signoff's extraction is capacitance only) the tap capacitor reaches each lane's four resistors through 7.08 Ω, the same for the four lanes to within 1 mΩ, and the buffer reaches each lane through 27.2 Ω against 27.8 Ω in the one-lane core. The extraction gives 21.90 to 21.92 fF of wiring on each node and 20.64 fF on each replica in every lane, and 179.3 fF on the tap. Its 67 nets without a device are the one-lane core's 19 rhigh bodies with each lane's 16 repeated four times. signoff/receiver_quad.toml holds the core to DRC, LVS against circuits/receiver_core_quad.spice and 32 PRBS bits on the four lanes at once, on four phases of the sequence (0 errors at every corner, worst tpd 4.04 ns at slow_hot, in the CI run of commit 9a7663d, extracted), and one planted fault that only a four-lane drawing can make: lane 0's node_n track run on into lane 1's node_p track, which LVS catches as a short of the two ports.
 
 ![Four-lane receiver core layout](doc/plots/receiver_core_quad_layout.png)
 
-## 5. Set-up
+## 5. Four lanes on a shared bias
+
+The four-lane channel (circuits/channel_quad.spice) carries four bitstreams on one receive bias. Each lane is the one-lane channel's transmitter, barrier, node network, comparators, C-element, refresh encoder and watchdog; the divider, the tap buffer with its 2 pF tap capacitor and the comparators' tail bias are shared, once for the four lanes, and so is the tap. The one-lane channel keeps its configurations and every row, and the four-lane channel is judged beside it by signoff/quad.toml.
+
+```
+ TX side                                             barrier        RX side (receiver_core_quad, drawn)
+
+ data_in0 -> tx_schmitt -> tx_refresh -> 2 x (level_shifter -> tx_driver) -||-||-> lane 0 (nodes, replicas, comparators, celement) -> data_out0
+ data_in1 -> ...                                                             -||-||-> lane 1                                              -> data_out1
+ data_in2 -> ...                                                             -||-||-> lane 2                                              -> data_out2
+ data_in3 -> ...                                                             -||-||-> lane 3                                              -> data_out3
+                                                                                         |  tap, vbias
+                                                                                   shared_bias (divider, tap buffer, tap capacitor, tail bias)
+ quad_logic: four tx_control and four rx_watchdog in one block (one d_cosim instance, transmit ports first)
+```
+
+Its ports are the one-lane channel's, with data_in0 to data_in3 on the transmit side and data_out0 to data_out3 (vdd_rx levels into 2 pF each) on the receive side. The supplies, clock_tx, reset_tx_n, clock_rx and reset_rx_n are shared by the four lanes, whose wires run past all four (20 fF each in the netlist). The interface rule of section 2 holds for each data_in. The lanes' refresh encoders share clock_tx and reset_tx_n, so idle lanes refresh on the same clock edge and four true lines switch together; the rows below hold that case (idle_quad) rather than staggering the lanes.
+
+The figures below come from one sign-off run of signoff/quad.toml at commit 32cb984, by hand on 24 December 2026 (46 minutes on 8 threads, run folder build/signoff/quad), in which every deck simulates Magic's capacitance extraction of the drawn four-lane core, the rest of the channel as schematic and the four lanes' logic in its event-driven view. Every row was met at every corner but model_quad_held_compare, which stands in signoff/pending; the run's verdict was SIGNOFF FAIL because signoff/pending then still listed the met rows, which have since been taken off it. quad.toml is not run by CI, for its cost (doc/cost.md, section 7.1). The four lanes run on four phases of the PRBS, and each figure is the worst lane's.
+
+| Row | Limit | Typical | Worst of four corners | Bench |
+|---|---|---|---|---|
+| PRBS bit errors, four lanes, 127 bits each at 100 Mb/s | 0 | 0 | 0 | prbs_quad |
+| Propagation delay, worst lane | ≤ 8 ns | 4.01 ns | 5.84 ns (slow_hot) | prbs_quad |
+| Pulse-width distortion, worst lane | ≤ 1 ns | 0.12 ns | 0.19 ns (slow_cold) | prbs_quad |
+| Bit errors through the held 500 V/µs triangle, four lanes on PRBS | 0 | 0 (tpd 4.09 ns) | 0 (tpd 6.09 ns at slow_hot, pwd 0.54 ns at slow_cold) | held_ramp_quad |
+| Wrong output spans through that triangle, every lane static at 1 | 0 | 0 | 0 | held_static_quad |
+| Wrong output spans, every lane static at 0 and at 1, refresh aligned | 0 | 0 | 0 | idle_quad |
+| Quiet line's kick while the other line of all four lanes flips together | ≤ 10 mV | 2.06 mV | 2.07 mV (slow_hot) | idle_quad |
+| Tap's largest move under that aligned refresh | ≤ 150 mV | 71.4 mV | 98.2 mV (slow_hot, data at 1) | idle_quad |
+| Tap buffer's phase margin on the four-lane core's load | ≥ 45° | 53.0° | 52.0° (fast_cold) | tap_loop_quad |
+| Current per lane, all rails, 1010 at 100 Mb/s on every lane | ≤ 3 mA | 1.51 mA | typical only | supply_current_quad |
+| Four-lane model's delay against the transistors, first 40 bits, worst lane | ≤ 15% | 1.47% | 1.47% (typical) | model_quad |
+| Four-lane model's propagation delay, 127-bit PRBS | ≤ 8 ns | 3.95 ns | 5.85 ns (slow_hot) | model_quad |
+| Four-lane model's bit errors | 0 | 0 | 0 | model_quad |
+| Model's shared tap move against the transistors', end of each slope | ≤ 0.5 mV | 0.05 mV | 0.16 mV (slow_cold) | model_quad |
+| Model's node-pair common mode against the transistors', worst lane | ≤ 5 mV | 0.39 mV | 0.39 mV (typical) | model_quad |
+| Model's replica-pair common mode against the transistors', worst lane | ≤ 5 mV | 0.43 mV | 0.45 mV (slow_cold) | model_quad |
+| Model's worst comparator delay during a triangle against the transistors' | ≤ 0.3 ns | 0.13 ns | **0.34 ns (slow_cold), not met** | model_quad |
+
+The current per lane is composed, as the row says: a quarter of the four-lane deck's analog supplies, with the logic event-driven, plus the logic rails of the one-lane deck with its logic as kit cells at transistor level (0.051 mA); that one-lane deck simulates the schematic receiver core, which draws nothing from the logic rails. The four-lane model (model/channel_model_quad.sv) takes its parameters from bench model's block decks on the one-lane core at each corner, and its lanes share the ground shift and one tap driven by their summed current. Its erring slew, a figure of the model alone, is 1280 V/µs at typical and 630 V/µs at slow_cold, against 1600 and 900 V/µs for one lane. The model's comparator delay on the 500 V/µs triangle at slow_cold is 0.34 ns short of the transistors' (doc/failures.md, entry 40).
+
+![Four lanes through the held 500 V/µs triangle](doc/plots/datasheet_quad_held.png)
+
+The four-lane cases that no row reads (`make quad-extra`) were started by hand after that run on the extracted four-lane core; their results are not recorded yet.
+
+## 6. Set-up
 
 The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with KLayout's Python module and PyYAML, Magic and Netgen (which signoff runs for extraction and LVS), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and KLayout, GNU make and GNU time, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. The datasheet's plots need matplotlib, which the project does not otherwise use (`python3 -m pip install matplotlib`). signoff judges every row over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
@@ -162,6 +208,12 @@ Build both receiver cores' layouts (build/layout/receiver_core.gds and build/lay
     signoff run signoff/receiver.toml
     signoff run signoff/receiver_quad.toml
 
+Run the four-lane channel's sign-off (every row of signoff/quad.toml at every corner on the extracted four-lane core, about 345 minutes of one thread, outside CI), the four-lane cases that no row reads (the 20 V/µs triangle, each side's power-up, the aggressor case and its trip points, at every corner, logs in build/quad; QUAD_JOBS and CORNERS choose threads and corners), and the four-lane plots from that run:
+
+    signoff run signoff/quad.toml
+    make quad-extra
+    make quad-plots
+
 Run each block's shortest bench where process, passives and supply cross, and the prbs deck with the two sides' supplies crossed (outside CI, results in doc/crossings.md):
 
     make crossings
@@ -170,21 +222,21 @@ Run prbs, the four powerup runs, clock_stop and pulses at typical in both logic 
 
     make -j4 views
 
-`bash .ci/run` builds everything, runs the tests, runs `signoff run` on each configuration in signoff/ and prints signoff/pending.
+`bash .ci/run` builds everything, runs the tests, runs `signoff run` on each configuration in signoff/ but quad.toml, which its cost keeps out (signoff/pending says so), and prints signoff/pending.
 
-## 6. Contents
+## 7. Contents
 
 The repository is laid out as follows.
 
 | Path | Contents |
 |---|---|
-| circuits/ | one subcircuit a file, the transmitter, receiver core, receiver and channel netlists, and the two views of the channel's logic (logic_events.spice, logic_cells.spice) |
+| circuits/ | one subcircuit a file, the transmitter, receiver core, receiver and channel netlists, their four-lane forms (receiver_core_quad, receiver_quad, channel_quad), and the views of the channel's logic (logic_events.spice, logic_cells.spice, quad_logic_events.spice) |
 | logic/ | tx_refresh.sv with its control tx_control.sv, rx_watchdog.sv, channel_logic.sv (both sides' sequential logic for one d_cosim instance), the synthesis script and the Icarus tests |
-| model/ | channel_model.sv, the timed real-number model of the channel, model_prbs.sv, the PRBS testbench of the model bench, and tests/, the logic's self-checking bench around the model |
+| model/ | channel_model.sv, the timed real-number model of the channel, channel_model_quad.sv, its four-lane wrapper, model_prbs.sv, the PRBS testbench of the model bench, and tests/, the logic's self-checking bench around the model |
 | flow/ | the OpenROAD flow of tx_refresh and rx_watchdog: the config and SDC of each, the shared ihp-sg13g2 settings, the timing and routing sessions, run.sh and its report reader |
 | benches/ | ngspice decks, the model bench (model.py and its block decks model_*.sp), the rig around the channel, the supply ramps and start time and the 1010 pattern that the channel decks share, the generated stimulus, measure.py, blocks.toml for the block benches that no row reads (`make blocks`, outside CI), crossings.toml for the crossed corners (`make crossings`) and views.toml for the comparison of the logic views (`make views`) |
 | layout/ | the KLayout scripts of the receiver cores: drawing.py (layers, PCells, paths, vias, pins, rings), one file for each block (comparator.py, celement.py, tap_buffer.py), lane.py (one lane slice), shared_bias.py (divider, tap capacitor, tail bias and tap buffer), receiver_core.py (one lane) and receiver_core_quad.py (four lanes) |
-| scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output), layout plot (doc/plots/receiver_core_layout.png, from `make layout-plot`), the datasheet's plots (doc/plots/datasheet_*.png, from `make datasheet-plots`) and tables (doc/datasheet_tables.rst, from `make datasheet-tables`) |
-| signoff/ | channel.toml, receiver.toml, the locked limits and the pending list |
+| scripts/ | stimulus generator, Yosys-to-SPICE converter, CPU time reader, waveform plot (doc/plots/prbs_typical.png is its output), layout plot (doc/plots/receiver_core_layout.png, from `make layout-plot`), the datasheet's plots (doc/plots/datasheet_*.png, from `make datasheet-plots` and `make quad-plots`) and tables (doc/datasheet_tables.rst, from `make datasheet-tables`) |
+| signoff/ | channel.toml, receiver.toml, quad.toml, receiver_quad.toml, the locked limits and the pending list |
 | tests/ | known-answer tests of the measurements, the model bench, the flow report reader and the datasheet scripts with their cases, and the planted faults (tests/faults/) |
 | doc/ | datasheet (datasheet.rst with its generated tables), design review, design failures, simulation cost, crossings, plots |

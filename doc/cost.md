@@ -286,4 +286,20 @@ The four-lane prefix costs 6.0 times the one-lane prefix at typical and 6.4 time
 
 ### 7.1 Each four-lane deck
 
-The whole four-lane decks have not been timed yet: a first round of `signoff sim signoff/quad.toml BENCH --schematic` runs in the working tree was stopped before its figures were read, and no four-lane deck has run on the extracted four-lane core. At the prefix's 3.3 minutes of one thread per simulated µs on the schematic, one 1.74 µs PRBS run of the four lanes would take about 6 minutes of one thread, against about 1 for the one-lane deck, before the extraction's wiring is added. signoff/quad.toml is therefore not run by .ci/run, and its rows stand in signoff/pending.
+Each four-lane bench of quad.toml was then run once at typical on the extracted four-lane core by `signoff sim signoff/quad.toml BENCH --corner typical`, each in its own run folder, all started together on 24 December 2026 between 22:48 and 23:07 (nine threads on the eight cores). The figures are minutes of one thread from each deck's own CPU reading, and wall times from the command.
+
+| Bench | Runs at a corner | Simulated per run | Cost | Wall |
+|---|---|---|---|---|
+| prbs_quad | 1 | 1.74 µs | 10.3 min/µs | 18.2 min |
+| held_ramp_quad, 500 V/µs | 1 | 1.74 µs | 10.0 min/µs | 17.7 min |
+| held_static_quad, 500 V/µs, data at 1 | 1 | 1.54 µs | 5.0 min/µs | 8.2 min |
+| idle_quad, data at 0 and 1 | 2 | 0.96 µs | 5.2 and 5.3 min/µs | 5.5 min |
+| model_quad (block decks, 40-bit four-lane reference, four-lane held triangles, Icarus) | 1, two workers | | 17.1 min of one thread, of which 7.3 the reference and 3.3 the held deck | 15.5 min |
+| supply_current_quad (four-lane deck and the one-lane kit-cell deck side by side) | 1, typical only | | | 14.7 min |
+| tap_loop_quad | 1 | two .ac | | 0.1 min |
+
+A four-lane PRBS deck costs about 6 times the one-lane deck's 1.7 min/µs measured on the same machine the same evening (section 6.2), as the prefix showed. One corner of quad.toml needs about 80 minutes of one thread, the four corners and the typical-only current about 345, so quad.toml alone would take about 45 minutes on 8 threads, on top of attempt 11's 62.5. signoff/quad.toml is therefore not run by .ci/run; its rows stand in signoff/pending with the run that judged them.
+
+### 7.2 The whole four-lane sign-off
+
+`signoff run signoff/quad.toml` at commit 32cb984 ran by hand in the working tree on 24 December 2026 from 23:07 to 23:54, 46.3 minutes of wall time on 8 threads with nothing else on the machine, for the 17 rows at every corner (the current at typical only): spec group 2780 s. Its longest runs were the model_quad bench at each corner, which started last and set the end. It is not run by .ci/run (signoff/pending, ci_time and quad).
