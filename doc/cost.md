@@ -271,6 +271,10 @@ Against attempt 10, every deck took about 1.5 times as long (prbs 1.55 to 1.75 m
 
 The 30 minutes are out of reach on this machine without leaving out rows: the benches of the locked rows alone (powerup, prbs, ground_ramp, the 60 comparator samples at the tap, supply_current, model, logic_bench, logic_reset and the flows) took about 210 minutes of one thread in this run, 26 minutes on 8 threads, before the project's own rows, the build, the tests, the faults and the drawn cores. ci_time stands in signoff/pending with the figures of attempts 10 and 11.
 
+### 6.3 Attempt 12, the CI run of commit b193d28
+
+`.ci/run` on a clean clone of commit b193d28 with an empty HOME (24 and 25 December 2026, 23:58 to 01:01) took 62.8 minutes of wall time and 425 minutes of user time, and all three configurations ended in SIGNOFF PASS: channel.toml with 61 of 61 spec items in 3024 s and the three faults caught in 482 s (driver_resistor_length 8.0 minutes, missing_abort 2.3, missing_compensation 0.1), receiver.toml and receiver_quad.toml as in attempt 11. The spec group's runs sum to 402 minutes of one thread, against 384 in attempt 11. This run did not have the machine to itself for its first 31 minutes: the four-lane cases of `make quad-extra` ran beside it, at the least CPU priority until 00:25 and then, as signoff starts each ngspice at the normal priority, with four ngspice runs at the same priority until they were stopped at 00:29 (doc/failures.md, entry 41). Its wall time is therefore an upper figure for the commit; attempt 11, alone on the machine, took 62.5 minutes with the same rows.
+
 ## 7. The four-lane channel
 
 The four-lane channel (circuits/channel_quad.spice) holds four transmitters, the four-lane receiver core (four lane slices around one shared bias) and the eight logic blocks of the four lanes in one d_cosim instance. Before any row moved to it, the first 0.8 µs of benches/prbs_quad.sp (supply ramps, the common reset release, the aligned refresh before the data and 355 ns of PRBS on four phases of the sequence) was run by hand on the schematic of the four-lane core on 24 December 2026, from the deck that `signoff sim signoff/quad.toml prbs_quad --schematic` wrote, with the transient cut at 0.8 µs and `rusage all` added. Eight runs were started together, four copies at typical and four at fast_cold, each in its own folder. The one-lane prbs deck was then run the same way, from the deck of `signoff sim signoff/channel.toml prbs --schematic --at bitrate=1e8` (the one-lane core's schematic). Both use the [spice] options of channel.toml (chgtol of 1 fC, xtrtol of 7). Time points and iterations come from ngspice's rusage, which gave the same counts for every copy of a run, and min/µs from the deck's own CPU reading.

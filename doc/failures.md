@@ -195,3 +195,7 @@ The four-lane wrapper, channel_model_quad, first went into model/channel_model.s
 ## 40. The four-lane model's comparator delay on the 500 V/µs triangle at slow_cold
 
 In the sign-off run of signoff/quad.toml at commit 32cb984 (by hand, extracted four-lane core, 24 December 2026), model_quad_held_compare was 0.343 ns at slow_cold against at most 0.3 ns, the tolerance of the one-lane comparison; it was 0.102 to 0.202 ns at the other corners, and every other row of quad.toml was met at every corner. The run folder's records (quad_held.dat and model_quad_held.dat) were read: on the 500 V/µs triangle the transistors' worst delay from data_in to a comparator is 4.78 ns on every lane and the model's 4.44 ns, while on the 20 V/µs triangle both are 4.41 to 4.42 ns. The model's shared tap follows the transistors' through the slope reversals within 11 mV (lowest 1.351 against 1.354 V, highest 1.747 against 1.758 V), so the tap, which the model takes once for the four lanes, is not the cause. The nodes go lower in the transistors (node_p0 0.852 V against 0.876 V, on a different edge), and the model's delay hardly grows on the fast triangle (4.42 to 4.44 ns) where the transistors' grows by 0.37 ns; the one-lane model showed the same sign at slow_cold with 0.246 ns (attempt 11). The model adds delay by the comparators' input common mode from model_range, a static curve at offsets 0.15 V apart from the tap's rest: at slow_cold the run's parameters give 0.06 ns at −0.45 V and 0.30 ns at −0.6 V, the floor of the range. The replicas reach 1.078 V in the transistors, about −0.54 V from the tap's rest of 1.61 V, and the transistors' delay grows by 0.37 ns, more than the static curve gives even at the floor. So a finer grid of the same static curve would not close the gap alone, and the cause is not found yet. One thing that the static curve leaves out is the common mode moving at 500 V/µs while a comparator decides, which a block run of a comparator on a ramped common mode would measure. Not fixed yet: the row stands in signoff/pending with its figure after this first attempt.
+
+## 41. The four-lane cases outside CI stopped at the runs' time-out
+
+The first `make quad-extra` runs (24 December 2026, 23:55, on the extracted four-lane core) were lowered to the least CPU priority when a CI run started beside them at 23:58. The four runs of ground_ramp_quad then stopped at signoff's default time-out of 30 minutes a run with no figure, and the aggressor and power-up runs were stopped by hand at 00:29, because signoff starts each ngspice at the normal priority and they took CPU from the CI run. A power-up run of the four lanes simulates 4 µs, about 20 to 40 minutes of one thread even on an idle machine, past that time-out. quad.toml now gives the four-lane benches their own time-outs (60 minutes for the 1.74 µs decks, 90 for the aggressor's trip deck and 120 for the power-up), and the cases were rerun alone after the CI run.
