@@ -168,7 +168,17 @@ The current per lane is composed, as the row says: a quarter of the four-lane de
 
 ![Four lanes through the held 500 V/µs triangle](doc/plots/datasheet_quad_held.png)
 
-The four-lane cases that no row reads (`make quad-extra`) were started by hand after that run on the extracted four-lane core; their results are not recorded yet.
+The four-lane cases that no row reads (`make quad-extra`, outside CI) ran by hand on 25 December 2026 on the extracted four-lane core, alone on the machine after the CI run of commit b193d28 (an earlier start beside that CI run stopped at the runs' time-out, doc/failures.md, entry 41). Their logs are in build/quad; nothing of them is judged by signoff.
+
+| Case | Corners run | Result | Bench |
+|---|---|---|---|
+| PRBS on four lanes through one 10 V triangle at 20 V/µs | all four | 0 errors at every corner; tpd of the worst lane 4.01 ns at typical, 5.85 ns at slow_hot | ground_ramp_quad |
+| Each side's supply ramped, every lane static at 0 and at 1 | typical | last wrong output 0.36 µs after the ramped supply reaches 2.7 V (transmit side, data at 0), 0.31 µs (receive side), none with data at 1 | powerup_quad |
+| Each side's supply ramped, every lane static at 0 and at 1 | slow_cold | last wrong output 0.15 µs after the ramped supply reaches 2.7 V (transmit side, data at 0), 0.05 µs (receive side), none with data at 1 | powerup_quad |
+| Lane 0 static at 0 and at 1 beside three lanes toggling 1010 | all four | 0 wrong spans; lane 0's kick, node against replica, at most 0.67 mV (slow_hot) | aggressor_quad |
+| Lane 0's trip points while three lanes toggle, and with them held | typical | trip distances 115.7 to 116.3 mV with the three lanes toggling against 115.2 to 115.9 mV with them held, a shift of 0.4 to 0.5 mV (no mismatch samples) | aggressor_trip_quad |
+
+The power-ups at slow_hot and fast_cold and the aggressor's trip points at the three other corners were not run: a power-up run of the four lanes simulates 4 µs at about 5 minutes of one thread per µs, and a trip run 2.04 µs at 6.2 (lanes held) to 11.3 (lanes toggling). The aggressor case costs 7.6 to 9.6 minutes of one thread per simulated µs, eight runs of 0.96 µs, so it stays out of CI.
 
 ## 6. Set-up
 

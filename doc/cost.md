@@ -304,6 +304,8 @@ Each four-lane bench of quad.toml was then run once at typical on the extracted 
 
 A four-lane PRBS deck costs about 6 times the one-lane deck's 1.7 min/µs measured on the same machine the same evening (section 6.2), as the prefix showed. One corner of quad.toml needs about 80 minutes of one thread, the four corners and the typical-only current about 345, so quad.toml alone would take about 45 minutes on 8 threads, on top of attempt 11's 62.5. signoff/quad.toml is therefore not run by .ci/run; its rows stand in signoff/pending with the run that judged them.
 
+The four-lane cases outside CI (`make quad-extra`) were timed in their runs of 25 December 2026, eight runs at a time alone on the machine: ground_ramp_quad 9.0 to 10.6 minutes of one thread per simulated µs (1.74 µs a run), powerup_quad 4.9 to 5.2 (4 µs a run, about 21 minutes of wall time each) and aggressor_quad 7.6 to 9.6 (0.96 µs a run).
+
 ### 7.2 The whole four-lane sign-off
 
 `signoff run signoff/quad.toml` at commit 32cb984 ran by hand in the working tree on 24 December 2026 from 23:07 to 23:54, 46.3 minutes of wall time on 8 threads with nothing else on the machine, for the 17 rows at every corner (the current at typical only): spec group 2780 s. Its longest runs were the model_quad bench at each corner, which started last and set the end. It is not run by .ci/run (signoff/pending, ci_time and quad).
