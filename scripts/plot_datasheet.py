@@ -96,16 +96,17 @@ def sample_folders(bench, corner):
     return [numbered[float(number)] for number in range(1, count + 1)]
 
 
-def netlist(folders):
-    """Whether the runs simulated the extracted receiver core, from their cells.spice."""
+def netlist(folders, cell="receiver_core", extracted_label=EXTRACTED):
+    """Whether the runs simulated the extracted cell (the receiver core unless
+    named), from their cells.spice: extracted_label or SCHEMATIC."""
     kinds = set()
     for folder in folders:
         path = folder / "cells.spice"
         text = read_text(path)
-        extracted = re.search(r"^\*\s*receiver_core, extracted", text, re.MULTILINE)
-        kinds.add(EXTRACTED if extracted else SCHEMATIC)
+        extracted = re.search(rf"^\*\s*{re.escape(cell)}, extracted", text, re.MULTILINE)
+        kinds.add(extracted_label if extracted else SCHEMATIC)
     if len(kinds) != 1:
-        raise PlotError(f"{folders[0].parent}: the runs mix the extracted and the schematic receiver core")
+        raise PlotError(f"{folders[0].parent}: the runs mix the extracted and the schematic {cell}")
     return kinds.pop()
 
 
@@ -597,6 +598,15 @@ def draw_bias(plot, bias, path):
 # Command line
 # -----------------------------------------------------------------------------
 
+def draw_all(inputs, out):
+    """Draws each plot of inputs ({file name: (draw, data)}, every input read
+    already) into folder out, printing each path."""
+    plot = pyplot()
+    for name, (draw, data) in inputs.items():
+        draw(plot, data, out / name)
+        print(out / name)
+
+
 def main(arguments):
     parser = argparse.ArgumentParser(prog="plot_datasheet.py")
     parser.add_argument("run", type=pathlib.Path)
@@ -620,10 +630,7 @@ def main(arguments):
             "datasheet_bias.png": (draw_bias, load_bias(options.run)),
         }
 
-        plot = pyplot()
-        for name, (draw, data) in inputs.items():
-            draw(plot, data, options.out / name)
-            print(options.out / name)
+        draw_all(inputs, options.out)
     except PlotError as error:
         print(f"plot_datasheet.py: {error}", file=sys.stderr)
         return 2

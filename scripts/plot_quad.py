@@ -13,7 +13,6 @@ and a missing or unreadable one stops the script (exit 2)."""
 
 import argparse
 import pathlib
-import re
 import sys
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -32,14 +31,7 @@ EXTRACTED = "extracted four-lane receiver core, rest schematic"
 
 def netlist(folders):
     """Whether the runs simulated the extracted four-lane core, from their cells.spice."""
-    kinds = set()
-    for folder in folders:
-        text = sheet.read_text(folder / "cells.spice")
-        extracted = re.search(r"^\*\s*receiver_core_quad, extracted", text, re.MULTILINE)
-        kinds.add(EXTRACTED if extracted else sheet.SCHEMATIC)
-    if len(kinds) != 1:
-        raise PlotError(f"{folders[0].parent}: the runs mix the extracted and the schematic four-lane core")
-    return kinds.pop()
+    return sheet.netlist(folders, "receiver_core_quad", EXTRACTED)
 
 
 def lane_figures(folder, name):
@@ -153,10 +145,7 @@ def main(arguments):
             "datasheet_quad_held.png": (draw_held, load_held(options.run, typical)),
             "datasheet_quad_delays.png": (draw_delays, load_delays(options.run, corners, rows, options.config, options.limits)),
         }
-        plot = sheet.pyplot()
-        for name, (draw, data) in inputs.items():
-            draw(plot, data, options.out / name)
-            print(options.out / name)
+        sheet.draw_all(inputs, options.out)
     except PlotError as error:
         print(f"plot_quad.py: {error}", file=sys.stderr)
         return 2
