@@ -309,7 +309,10 @@ isolated edges. The bench then runs the model in Icarus on the 127-bit PRBS
 and with ground triangles of rising slew, and runs the first 40 bits of the
 PRBS through the whole channel at transistor level. The model's largest
 delay over those 40 bits, against the transistors', is the model_tpd row
-(at most 15%).
+(at most 15%). At the typical corner the bench also runs the model on its
+own defaults, with no parameter set, on the 127-bit PRBS, and its largest
+delay there against the transistors' over the 40 bits is the
+model_defaults_tpd row (at most 15%).
 
 The model is also held against the whole channel at transistor level on a
 short deck (benches/model_held.sp, an edge every 40 ns) with triangles held
@@ -347,8 +350,12 @@ solver's relative tolerance on the transmit side exceeds the logic swing.
    :start-after: .. model-start
    :end-before: .. model-end
 
-The defaults of channel_model.sv are the typical corner's. TRIP_RISE_MV and
-TRIP_FALL_MV are nominal trip distances without mismatch.
+The defaults of channel_model.sv are the typical corner's, as the bench
+prints them, and so are those of channel_model_quad.sv, channel_lane and
+channel_tap. The tap curve (TAP_MOVE_0_MV to TAP_MOVE_8_MV) and the delay
+table (COMPARE_EXTRA_0_NS to COMPARE_EXTRA_10_NS) are not tabled above; the
+defaults give typical's, and section 9 plots every corner's. TRIP_RISE_MV
+and TRIP_FALL_MV are nominal trip distances without mismatch.
 
 6.3 Use
 -------

@@ -547,6 +547,13 @@ that failed as first built, with its fix and what covers it.
        latch gates, and the block's SDC is read again before global
        routing and by each timing session.
      - Rows ``flow_tx_*`` (run, routed).
+   * - 40
+     - Defaults left from an earlier parameter run put the model 18% fast
+       at typical (3.22 against 3.94 ns).
+     - Every default is the model bench's typical figure (doc/failures.md,
+       entry 42).
+     - Row ``model_defaults_tpd``: 0.17% (signoff sim at typical,
+       extracted).
 
 8. Planted faults
 =================

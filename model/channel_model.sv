@@ -4,69 +4,70 @@
 
 `timescale 1ns / 1ps
 
-// The defaults are the typical corner's, as bench model prints them; the
-// datasheet lists every corner's.
+// The defaults are the typical corner's, as bench model prints them at
+// typical, and the row model_defaults_tpd holds the model on them to the
+// transistors; the datasheet gives every corner's.
 module channel_model #(
     // transmit path, data_in at 0.6 V to the top plate at half swing
-    parameter real TX_DELAY_RISE_NS  = 1.27,
-    parameter real TX_DELAY_FALL_NS  = 1.31,
-    parameter real TX_EDGE_NS        = 1.13,   // top plate, 10% to 90%
+    parameter real TX_DELAY_RISE_NS  = 1.29013,
+    parameter real TX_DELAY_FALL_NS  = 1.33606,
+    parameter real TX_EDGE_NS        = 1.17492,   // top plate, 10% to 90%
 
     // barrier divider, node and replica network
-    parameter real DIVIDER           = 0.219,  // C_s / (C_s + C_node), plate pulse
-    parameter real GROUND_DIVIDER    = 0.194,  // the same, ground's steady shift
-    parameter real TAU_NS            = 1.95,   // R (C_s + C_node)
-    parameter real LINE_R_KOHM       = 5.03,   // node and replica resistors
+    parameter real DIVIDER           = 0.199476,  // C_s / (C_s + C_node), plate pulse
+    parameter real GROUND_DIVIDER    = 0.181721,  // the same, ground's steady shift
+    parameter real TAU_NS            = 2.07145,   // R (C_s + C_node)
+    parameter real LINE_R_KOHM       = 5.026,     // node and replica resistors
 
     // comparators, trip distance from the replica, and delay from the
     // moment that this model's node reaches it, at the tap's rest level
-    parameter real TRIP_RISE_MV      = 107.7,
-    parameter real TRIP_FALL_MV      = 106.5,
-    parameter real COMPARE_RISE_NS   = 1.40,
-    parameter real COMPARE_FALL_NS   = 1.45,
+    parameter real TRIP_RISE_MV      = 113.282,
+    parameter real TRIP_FALL_MV      = 112.652,
+    parameter real COMPARE_RISE_NS   = 2.14326,
+    parameter real COMPARE_FALL_NS   = 2.20002,
 
     // comparator delay added at input common mode COMPARE_LOW_V +
     // k * COMPARE_PITCH_V from the tap's rest level, and the span in which
     // the comparators decide at all
     parameter real COMPARE_LOW_V     = -0.9,
     parameter real COMPARE_PITCH_V   = 0.15,
-    parameter real COMPARE_EXTRA_0_NS  = 0.191,
-    parameter real COMPARE_EXTRA_1_NS  = 0.065,
-    parameter real COMPARE_EXTRA_2_NS  = 0.028,
-    parameter real COMPARE_EXTRA_3_NS  = 0.014,
-    parameter real COMPARE_EXTRA_4_NS  = 0.006,
-    parameter real COMPARE_EXTRA_5_NS  = 0.006,
+    parameter real COMPARE_EXTRA_0_NS  = 0.199842,
+    parameter real COMPARE_EXTRA_1_NS  = 0.072857,
+    parameter real COMPARE_EXTRA_2_NS  = 0.0339071,
+    parameter real COMPARE_EXTRA_3_NS  = 0.0190451,
+    parameter real COMPARE_EXTRA_4_NS  = 0.0117957,
+    parameter real COMPARE_EXTRA_5_NS  = 0.006863,
     parameter real COMPARE_EXTRA_6_NS  = 0.0,
-    parameter real COMPARE_EXTRA_7_NS  = -0.004,
-    parameter real COMPARE_EXTRA_8_NS  = -0.005,
-    parameter real COMPARE_EXTRA_9_NS  = -0.008,
-    parameter real COMPARE_EXTRA_10_NS = -0.011,
+    parameter real COMPARE_EXTRA_7_NS  = -0.00197878,
+    parameter real COMPARE_EXTRA_8_NS  = -0.00373438,
+    parameter real COMPARE_EXTRA_9_NS  = -0.00784603,
+    parameter real COMPARE_EXTRA_10_NS = -0.0108061,
     parameter real COMPARE_FLOOR_V   = -0.9,
     parameter real COMPARE_CEILING_V = 0.6,
 
     // C-element and its buffer into 2 pF, from the later comparator
-    parameter real CELEMENT_RISE_NS  = 0.85,
-    parameter real CELEMENT_FALL_NS  = 0.92,
-    parameter real SET_DELAY_NS      = 1.27,   // force_high to data_out
+    parameter real CELEMENT_RISE_NS  = 0.821189,
+    parameter real CELEMENT_FALL_NS  = 0.85707,
+    parameter real SET_DELAY_NS      = 1.27183,   // force_high to data_out
 
     // bias tap, its rest as a share of vdd_rx, its static move at current
     // (k - 4) * TAP_CURRENT_STEP_MA into it, and its first answer to a step
-    parameter real TAP_SHARE         = 0.5973,
+    parameter real TAP_SHARE         = 0.597298,
     parameter real TAP_CURRENT_STEP_MA = 0.3,
-    parameter real TAP_MOVE_0_MV     = -4.86,
-    parameter real TAP_MOVE_1_MV     = -4.00,
-    parameter real TAP_MOVE_2_MV     = -3.00,
-    parameter real TAP_MOVE_3_MV     = -1.74,
+    parameter real TAP_MOVE_0_MV     = -4.86276,
+    parameter real TAP_MOVE_1_MV     = -3.99937,
+    parameter real TAP_MOVE_2_MV     = -2.9995,
+    parameter real TAP_MOVE_3_MV     = -1.73836,
     parameter real TAP_MOVE_4_MV     = 0.0,
-    parameter real TAP_MOVE_5_MV     = 1.81,
-    parameter real TAP_MOVE_6_MV     = 2.80,
-    parameter real TAP_MOVE_7_MV     = 3.43,
-    parameter real TAP_MOVE_8_MV     = 3.94,
-    parameter real TAP_SPIKE_OHM     = 264.0,  // peak over a current step
-    parameter real TAP_SPIKE_NS      = 2.32,    // step to peak
+    parameter real TAP_MOVE_5_MV     = 1.80634,
+    parameter real TAP_MOVE_6_MV     = 2.80386,
+    parameter real TAP_MOVE_7_MV     = 3.43037,
+    parameter real TAP_MOVE_8_MV     = 3.93835,
+    parameter real TAP_SPIKE_OHM     = 262.543,   // peak over a current step
+    parameter real TAP_SPIKE_NS      = 2.32,      // step to peak
 
     // receive supply below which the comparators do not pass data
-    parameter real VDD_RX_MIN        = 1.17,
+    parameter real VDD_RX_MIN        = 1.2351,
 
     parameter real STEP_NS           = 0.01
 ) (
@@ -159,18 +160,18 @@ endmodule
 // The curve is extended beyond its ends by its outer segments.
 
 module channel_tap #(
-    parameter real TAP_SHARE           = 0.5973,
+    parameter real TAP_SHARE           = 0.597298,
     parameter real TAP_CURRENT_STEP_MA = 0.3,
-    parameter real TAP_MOVE_0_MV       = -4.86,
-    parameter real TAP_MOVE_1_MV       = -4.00,
-    parameter real TAP_MOVE_2_MV       = -3.00,
-    parameter real TAP_MOVE_3_MV       = -1.74,
+    parameter real TAP_MOVE_0_MV       = -4.86276,
+    parameter real TAP_MOVE_1_MV       = -3.99937,
+    parameter real TAP_MOVE_2_MV       = -2.9995,
+    parameter real TAP_MOVE_3_MV       = -1.73836,
     parameter real TAP_MOVE_4_MV       = 0.0,
-    parameter real TAP_MOVE_5_MV       = 1.81,
-    parameter real TAP_MOVE_6_MV       = 2.80,
-    parameter real TAP_MOVE_7_MV       = 3.43,
-    parameter real TAP_MOVE_8_MV       = 3.94,
-    parameter real TAP_SPIKE_OHM       = 264.0,
+    parameter real TAP_MOVE_5_MV       = 1.80634,
+    parameter real TAP_MOVE_6_MV       = 2.80386,
+    parameter real TAP_MOVE_7_MV       = 3.43037,
+    parameter real TAP_MOVE_8_MV       = 3.93835,
+    parameter real TAP_SPIKE_OHM       = 262.543,
     parameter real TAP_SPIKE_NS        = 2.32,
     parameter real STEP_NS             = 0.01
 ) (
@@ -230,37 +231,37 @@ endmodule
 // =============================================================================
 
 module channel_lane #(
-    parameter real TX_DELAY_RISE_NS    = 1.27,
-    parameter real TX_DELAY_FALL_NS    = 1.31,
-    parameter real TX_EDGE_NS          = 1.13,
-    parameter real DIVIDER             = 0.219,
-    parameter real GROUND_DIVIDER      = 0.194,
-    parameter real TAU_NS              = 1.95,
-    parameter real LINE_R_KOHM         = 5.03,
-    parameter real TRIP_RISE_MV        = 107.7,
-    parameter real TRIP_FALL_MV        = 106.5,
-    parameter real COMPARE_RISE_NS     = 1.40,
-    parameter real COMPARE_FALL_NS     = 1.45,
+    parameter real TX_DELAY_RISE_NS    = 1.29013,
+    parameter real TX_DELAY_FALL_NS    = 1.33606,
+    parameter real TX_EDGE_NS          = 1.17492,
+    parameter real DIVIDER             = 0.199476,
+    parameter real GROUND_DIVIDER      = 0.181721,
+    parameter real TAU_NS              = 2.07145,
+    parameter real LINE_R_KOHM         = 5.026,
+    parameter real TRIP_RISE_MV        = 113.282,
+    parameter real TRIP_FALL_MV        = 112.652,
+    parameter real COMPARE_RISE_NS     = 2.14326,
+    parameter real COMPARE_FALL_NS     = 2.20002,
     parameter real COMPARE_LOW_V       = -0.9,
     parameter real COMPARE_PITCH_V     = 0.15,
-    parameter real COMPARE_EXTRA_0_NS  = 0.191,
-    parameter real COMPARE_EXTRA_1_NS  = 0.065,
-    parameter real COMPARE_EXTRA_2_NS  = 0.028,
-    parameter real COMPARE_EXTRA_3_NS  = 0.014,
-    parameter real COMPARE_EXTRA_4_NS  = 0.006,
-    parameter real COMPARE_EXTRA_5_NS  = 0.006,
+    parameter real COMPARE_EXTRA_0_NS  = 0.199842,
+    parameter real COMPARE_EXTRA_1_NS  = 0.072857,
+    parameter real COMPARE_EXTRA_2_NS  = 0.0339071,
+    parameter real COMPARE_EXTRA_3_NS  = 0.0190451,
+    parameter real COMPARE_EXTRA_4_NS  = 0.0117957,
+    parameter real COMPARE_EXTRA_5_NS  = 0.006863,
     parameter real COMPARE_EXTRA_6_NS  = 0.0,
-    parameter real COMPARE_EXTRA_7_NS  = -0.004,
-    parameter real COMPARE_EXTRA_8_NS  = -0.005,
-    parameter real COMPARE_EXTRA_9_NS  = -0.008,
-    parameter real COMPARE_EXTRA_10_NS = -0.011,
+    parameter real COMPARE_EXTRA_7_NS  = -0.00197878,
+    parameter real COMPARE_EXTRA_8_NS  = -0.00373438,
+    parameter real COMPARE_EXTRA_9_NS  = -0.00784603,
+    parameter real COMPARE_EXTRA_10_NS = -0.0108061,
     parameter real COMPARE_FLOOR_V     = -0.9,
     parameter real COMPARE_CEILING_V   = 0.6,
-    parameter real CELEMENT_RISE_NS    = 0.85,
-    parameter real CELEMENT_FALL_NS    = 0.92,
-    parameter real SET_DELAY_NS        = 1.27,
-    parameter real TAP_SHARE           = 0.5973,
-    parameter real VDD_RX_MIN          = 1.17,
+    parameter real CELEMENT_RISE_NS    = 0.821189,
+    parameter real CELEMENT_FALL_NS    = 0.85707,
+    parameter real SET_DELAY_NS        = 1.27183,
+    parameter real TAP_SHARE           = 0.597298,
+    parameter real VDD_RX_MIN          = 1.2351,
     parameter real STEP_NS             = 0.01
 ) (
     input  logic line_p,

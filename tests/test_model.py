@@ -650,5 +650,63 @@ class HeldQuadComparison(unittest.TestCase):
             model_quad.held_quad_comparison(quad_record([self.base] * 4), waves)
 
 
+# -----------------------------------------------------------------------------
+# The model on its own defaults
+# -----------------------------------------------------------------------------
+
+def prbs_record(delay_ns, late_bit=None, late_ns=0.0, step=0.05e-9, vdd=3.3):
+    """The 127-bit PRBS7 of model_prbs.sv from 445 ns, and data_out following
+    each edge delay_ns later, or late_ns later from bit late_bit on."""
+    state, bits = 0x7F, []
+    for _ in range(model.PRBS_BITS):
+        bits.append(state >> 6 & 1)
+        state = (state << 1 | ((state >> 6) ^ (state >> 5)) & 1) & 0x7F
+    waves = {"time": [], "data_in": [], "data_out": [], "vdd_rx": []}
+    # the switch falls mid-bit, where both delays read the same level
+    late_from = 445.1e-9 + late_bit * 10e-9 - 5e-9 if late_bit is not None else None
+    for index in range(int(430e-9 / step), int(1740e-9 / step)):
+        moment = index * step
+        delay = late_ns if late_from is not None and moment - late_ns * 1e-9 >= late_from else delay_ns
+        waves["time"].append(moment)
+        waves["data_in"].append(1.2 * bit_level(moment, bits))
+        waves["data_out"].append(vdd * bit_level(moment - delay * 1e-9, bits))
+        waves["vdd_rx"].append(vdd)
+    return waves
+
+
+class DefaultsFigures(unittest.TestCase):
+    def test_known_answer(self):
+        found = model.defaults_figures(prbs_record(3.2), 0, 4.0)
+        self.assertAlmostEqual(found["defaults_tpd_ns"], 3.2, delta=0.02)
+        self.assertAlmostEqual(found["defaults_tpd_error_pct"], 20.0, delta=0.5)
+        self.assertEqual(found["defaults_errors"], 0)
+
+    def test_slow_and_fast_both_count(self):
+        # 20% fast, 20% slow and twice too slow against 4 ns
+        for delay, error in ((3.2, 20.0), (4.8, 20.0), (8.0, 100.0)):
+            found = model.defaults_figures(prbs_record(delay), 0, 4.0)
+            self.assertAlmostEqual(found["defaults_tpd_error_pct"], error, delta=0.5)
+
+    def test_worst_edge_after_the_first_forty_bits(self):
+        # a slower edge late in the sequence sets the largest delay
+        found = model.defaults_figures(prbs_record(3.0, late_bit=100, late_ns=4.5), 0, 4.0)
+        self.assertAlmostEqual(found["defaults_tpd_ns"], 4.5, delta=0.02)
+        self.assertAlmostEqual(found["defaults_tpd_error_pct"], 12.5, delta=0.5)
+
+    def test_unknown_output_counts_as_an_error(self):
+        self.assertEqual(model.defaults_figures(prbs_record(3.0), 5, 4.0)["defaults_errors"], 1)
+
+    def test_missing_or_short_record_fails(self):
+        waves = prbs_record(3.0)
+        del waves["data_out"]
+        with self.assertRaises(MeasureError):
+            model.defaults_figures(waves, 0, 4.0)
+        waves = {name: wave[:len(wave) // 2] for name, wave in prbs_record(3.0).items()}
+        with self.assertRaises(MeasureError):
+            model.defaults_figures(waves, 0, 4.0)
+        with self.assertRaises(MeasureError):
+            model.defaults_figures(prbs_record(3.0), 0, 0.0)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -85,6 +85,7 @@ The channel model (model/channel_model.sv), the logic and its flows were judged 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
 | Model delay against the transistors, first 40 PRBS bits | ≤ 15% | 0.17% | 0.63% (fast_cold) | model |
+| Model on its own defaults, 127-bit PRBS, against the transistors' first 40 bits | ≤ 15% | 0.17% (signoff sim of 25 December 2026) | typical only | model |
 | Model's propagation delay, 127-bit PRBS | ≤ 8 ns | 3.95 ns | 5.85 ns (slow_hot) | model |
 | Model's pulse-width distortion | ≤ 1 ns | 0.05 ns | 0.10 ns (fast_cold) | model |
 | Model's bit errors | 0 | 0 | 0 | model |

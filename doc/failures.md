@@ -199,3 +199,7 @@ In the sign-off run of signoff/quad.toml at commit 32cb984 (by hand, extracted f
 ## 41. The four-lane cases outside CI stopped at the runs' time-out
 
 The first `make quad-extra` runs (24 December 2026, 23:55, on the extracted four-lane core) were lowered to the least CPU priority when a CI run started beside them at 23:58. The four runs of ground_ramp_quad then stopped at signoff's default time-out of 30 minutes a run with no figure, and the aggressor and power-up runs were stopped by hand at 00:29, because signoff starts each ngspice at the normal priority and they took CPU from the CI run. A power-up run of the four lanes simulates 4 µs, about 20 to 40 minutes of one thread even on an idle machine, past that time-out. quad.toml now gives the four-lane benches their own time-outs (60 minutes for the 1.74 µs decks, 90 for the aggressor's trip deck and 120 for the power-up), and the cases were rerun alone after the CI run.
+
+## 42. The channel model's defaults lagged the bias and core that it models
+
+The defaults of model/channel_model.sv, repeated in channel_lane, channel_tap and model/channel_model_quad.sv, came from an earlier parameter run and were not brought up to date when the receive bias and the core changed (DIVIDER 0.219 against 0.199 at typical, TAU_NS 1.95 against 2.07, COMPARE_RISE_NS 1.40 against 2.14, VDD_RX_MIN 1.17 against 1.24). The model bench set every parameter by defparam at every corner, so no row ran the model as shipped, and the logic bench and the model tests, which do run the defaults, check function and not delay. On its defaults the model's largest delay over the 127-bit PRBS at typical was 3.22 ns against the extracted transistors' 3.94 ns, 18.3% short of them against the specification's 15%. The model bench now also runs the model on its own defaults at typical, and the row model_defaults_tpd holds that delay to the transistors'; a `signoff sim` of the bench at typical on the extracted core (25 December 2026) gave 18.34% before the fix. Every default is now the figure that the bench prints at typical (the tap curve and the delay table included), from a `signoff sim` of the bench at typical on the same day, whose figures equal the typical column of the datasheet's table 6.2 (the CI run of commit 9a7663d) to every digit tabled; the circuits and benches of the one-lane channel are unchanged since that commit. The same sim then gave 3.95 ns and 0.17% for the model on its defaults.
