@@ -116,7 +116,8 @@ refresh sequence starts on the first clock after reset_tx_n is released.
 =============================
 
 The table below holds every row of the specification and of the project,
-with its limit, over the four corners: typical (tt, 3.3 V, 25 °C), slow_hot
+with its limit, for nominal devices without mismatch apart from the
+trip-distance rows, over the four corners: typical (tt, 3.3 V, 25 °C), slow_hot
 (ss, 2.7 V, 125 °C), slow_cold (ss, 2.7 V, −40 °C) and fast_cold (ff,
 3.6 V, −40 °C), with the kit's worst-case resistor, capacitor and HBT models
 at the slow corners, its best-case ones at fast_cold, and the logic rails at
@@ -219,7 +220,12 @@ unpowered, held in reset or without clock_tx.
 After a supply ramp or a lost edge, data_out is therefore either correct or
 high, and it is correct again within one refresh sequence of the transmit
 side being heard. The powerup and clock_stop rows of section 4 give the
-measured times.
+measured times. The time from clock_tx restarting to data_out at 0 holds for
+the clock_stop run's stop point (clock_tx stopped at 452 ns, with data_in
+at 0, and restarted at 1.652 µs). The output returns at the end of the
+first refresh flip after the restart, so the time depends on where the
+refresh count stopped, and can be up to one refresh sequence (160 ns)
+longer.
 
 5.4 Receive sampler
 -------------------

@@ -206,6 +206,13 @@ nodes. kick went from 0.923 to 0.919 mV.
        commit 434db78) and the cost of each deck, and that the machine's
        speed varied by up to 2 times between runs; ci_time stays in
        signoff/pending with its figure.
+   * - 41
+     - Documents implied mismatch behind every figure, and one
+       clock-restart time for any stop point.
+     - minor
+     - Nominal devices stated, trip distances aside; restart time up to
+       160 ns longer at other stop points.
+     - README sections 3 and 6; datasheet sections 4 and 5.3.
 
 4. Findings of the layout review
 ================================

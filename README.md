@@ -39,7 +39,7 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The figures below come from the CI run of commit 9a7663d (attempt 11 in doc/cost.md, clean clone, 62.5 minutes, SIGNOFF PASS on channel.toml, receiver.toml and receiver_quad.toml), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
+The figures below, for nominal devices without mismatch apart from the trip-distance rows, come from the CI run of commit 9a7663d (attempt 11 in doc/cost.md, clean clone, 62.5 minutes, SIGNOFF PASS on channel.toml, receiver.toml and receiver_quad.toml), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
@@ -57,7 +57,7 @@ The figures below come from the CI run of commit 9a7663d (attempt 11 in doc/cost
 | Output wrong during a 20 V/µs triangle, data static at 0 and 1 | 0 spans | 0 spans | 0 spans | triangle_static |
 | Longest time without a refresh edge on a line during that triangle | ≤ 400 ns | 120.1 ns | 120.1 ns (slow_hot) | triangle_static |
 | clock_tx stopped to data_out forced high | ≤ 1 µs | 0.62 µs | 0.62 µs (typical) | clock_stop |
-| clock_tx restarted to data_out back at 0 | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | clock_stop |
+| clock_tx restarted to data_out back at 0, for the run's stop point; it depends on where the refresh count stopped and can be up to one refresh sequence (160 ns) longer | ≤ 1 µs | 0.10 µs | 0.10 µs (typical) | clock_stop |
 | Whole logic as kit cells, figures not measured | 0 | not judged | 0 (slow_cold and fast_cold, data at 3 and 7 ns) | logic_gates |
 | 50 V/µs ground ramp (stretch) | 0 | 0 | 0 | ground_ramp |
 | PRBS at 200 Mb/s (stretch) | 0 | 0 | 0 | prbs |
@@ -183,7 +183,7 @@ The power-ups at slow_hot and fast_cold and the aggressor's trip points at the t
 
 ## 6. Set-up
 
-The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with KLayout's Python module and PyYAML, Magic and Netgen (which signoff runs for extraction and LVS), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and KLayout, GNU make and GNU time, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. The datasheet's plots need matplotlib, which the project does not otherwise use (`python3 -m pip install matplotlib`). signoff judges every row over the corners and mismatch, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
+The project needs ngspice 45, Yosys, Icarus Verilog, Python 3 with KLayout's Python module and PyYAML, Magic and Netgen (which signoff runs for extraction and LVS), OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) and KLayout, GNU make and GNU time, the IHP SG13G2 kit under `$PDK_ROOT` (default /opt/pdk), and the sign-off command `signoff`. The datasheet's plots need matplotlib, which the project does not otherwise use (`python3 -m pip install matplotlib`). signoff judges every row over the corners, and the trip-distance rows over mismatch samples as well, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending.
 
 Run the 127-bit PRBS through the whole channel at typical and print errors, tpd and pwd:
 
