@@ -559,7 +559,7 @@ that failed as first built, with its fix and what covers it.
        at typical (3.22 against 3.94 ns).
      - Every default is the model bench's typical figure (doc/failures.md,
        entry 42).
-     - Row ``model_defaults_tpd``: 0.17% (signoff sim at typical,
+     - Row ``model_defaults_tpd``: 0.17% (CI run of commit 461dc4a,
        extracted).
 
 8. Planted faults

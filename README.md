@@ -39,7 +39,7 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The figures below, for nominal devices without mismatch apart from the trip-distance rows, come from the CI run of commit 9a7663d (attempt 11 in doc/cost.md, clean clone, 62.5 minutes, SIGNOFF PASS on channel.toml, receiver.toml and receiver_quad.toml), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
+The figures below, for nominal devices without mismatch apart from the trip-distance rows, come from the CI run of commit 9a7663d (attempt 11 in doc/cost.md, clean clone, 62.5 minutes, SIGNOFF PASS on channel.toml, receiver.toml and receiver_quad.toml), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. The CI run of commit 461dc4a (attempt 13, 53.1 minutes, SIGNOFF PASS on the same three) gave the same figures in every table of the datasheet, and the one new row's. The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
@@ -85,7 +85,7 @@ The channel model (model/channel_model.sv), the logic and its flows were judged 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
 | Model delay against the transistors, first 40 PRBS bits | ≤ 15% | 0.17% | 0.63% (fast_cold) | model |
-| Model on its own defaults, 127-bit PRBS, against the transistors' first 40 bits | ≤ 15% | 0.17% (signoff sim of 25 December 2026) | typical only | model |
+| Model on its own defaults, 127-bit PRBS, against the transistors' first 40 bits | ≤ 15% | 0.17% (CI run of commit 461dc4a) | typical only | model |
 | Model's propagation delay, 127-bit PRBS | ≤ 8 ns | 3.95 ns | 5.85 ns (slow_hot) | model |
 | Model's pulse-width distortion | ≤ 1 ns | 0.05 ns | 0.10 ns (fast_cold) | model |
 | Model's bit errors | 0 | 0 | 0 | model |

@@ -275,6 +275,31 @@ The 30 minutes are out of reach on this machine without leaving out rows: the be
 
 `.ci/run` on a clean clone of commit b193d28 with an empty HOME (24 and 25 December 2026, 23:58 to 01:01) took 62.8 minutes of wall time and 425 minutes of user time, and all three configurations ended in SIGNOFF PASS: channel.toml with 61 of 61 spec items in 3024 s and the three faults caught in 482 s (driver_resistor_length 8.0 minutes, missing_abort 2.3, missing_compensation 0.1), receiver.toml and receiver_quad.toml as in attempt 11. The spec group's runs sum to 402 minutes of one thread, against 384 in attempt 11. This run did not have the machine to itself for its first 31 minutes: the four-lane cases of `make quad-extra` ran beside it, at the least CPU priority until 00:25 and then, as signoff starts each ngspice at the normal priority, with four ngspice runs at the same priority until they were stopped at 00:29 (doc/failures.md, entry 41). Its wall time is therefore an upper figure for the commit; attempt 11, alone on the machine, took 62.5 minutes with the same rows.
 
+### 6.4 Attempt 13, the CI run of commit 461dc4a
+
+`.ci/run` on a clean clone of commit 461dc4a with an empty HOME (25 December 2026, 13:04 to 13:57 UTC, nothing else running on the machine) took 53.1 minutes of wall time and 365 minutes of user time, against the 30 aimed at, and all three configurations ended in SIGNOFF PASS: channel.toml with 62 of 62 spec items in 2502 s and the three planted faults caught in 469 s, receiver.toml and receiver_quad.toml in 25 s and 76 s of checks. The one new row, model_defaults_tpd, adds one Icarus run of the model on its own defaults to the model bench at typical: 2.9 s of one thread for its 1.74 µs (timed by hand on the run folder of a `signoff sim` of the bench), about 1.7 s per simulated µs. The spec group's runs, each timed from its command file to its last file in the run folder, sum to 331 minutes of one thread, against 384 in attempt 11 with the same decks; each bench took about 0.85 times as long, so the machine was faster for one thread than in attempt 11, and the whole run's wall time fell with it.
+
+| Bench | Runs | Sum | Longest run |
+|---|---|---|---|
+| comparator (30 samples at both slow corners, at the tap and at ±0.6 V) | 180 | 70.7 | 0.6 |
+| powerup | 16 | 67.4 | 4.8 |
+| pulses | 8 | 26.9 | 3.7 |
+| ground_ramp (20 and 50 V/µs) | 8 | 22.9 | 3.2 |
+| prbs (100 and 200 Mb/s) | 8 | 21.2 | 3.5 |
+| model (two workers a corner) | 4 | 20.5 | 5.3 |
+| supply_current (chgtol 0.1 fC, logic as kit cells) | 1 | 19.9 | 19.9 |
+| triangle_static | 8 | 18.5 | 2.5 |
+| logic_gates | 4 | 15.6 | 4.1 |
+| held_ramp | 4 | 12.1 | 3.3 |
+| pattern_1010 | 4 | 10.5 | 3.0 |
+| clock_stop | 4 | 9.4 | 2.5 |
+| comparator_delay | 12 | 4.1 | 0.4 |
+| flow_tx and flow_rx | 2 | 6.3 | 3.2 |
+| logic_bench | 1 | 2.9 | 2.9 |
+| tap_bias, kick, tap_loop | 16 | 2.3 | 0.3 |
+
+Every figure of the datasheet's tables, regenerated from this run, equals the one from attempt 11 at the digits tabled, but for the new row.
+
 ## 7. The four-lane channel
 
 The four-lane channel (circuits/channel_quad.spice) holds four transmitters, the four-lane receiver core (four lane slices around one shared bias) and the eight logic blocks of the four lanes in one d_cosim instance. Before any row moved to it, the first 0.8 µs of benches/prbs_quad.sp (supply ramps, the common reset release, the aligned refresh before the data and 355 ns of PRBS on four phases of the sequence) was run by hand on the schematic of the four-lane core on 24 December 2026, from the deck that `signoff sim signoff/quad.toml prbs_quad --schematic` wrote, with the transient cut at 0.8 µs and `rusage all` added. Eight runs were started together, four copies at typical and four at fast_cold, each in its own folder. The one-lane prbs deck was then run the same way, from the deck of `signoff sim signoff/channel.toml prbs --schematic --at bitrate=1e8` (the one-lane core's schematic). Both use the [spice] options of channel.toml (chgtol of 1 fC, xtrtol of 7). Time points and iterations come from ngspice's rusage, which gave the same counts for every copy of a run, and min/µs from the deck's own CPU reading.

@@ -202,4 +202,4 @@ The first `make quad-extra` runs (24 December 2026, 23:55, on the extracted four
 
 ## 42. The channel model's defaults lagged the bias and core that it models
 
-The defaults of model/channel_model.sv, repeated in channel_lane, channel_tap and model/channel_model_quad.sv, came from an earlier parameter run and were not brought up to date when the receive bias and the core changed (DIVIDER 0.219 against 0.199 at typical, TAU_NS 1.95 against 2.07, COMPARE_RISE_NS 1.40 against 2.14, VDD_RX_MIN 1.17 against 1.24). The model bench set every parameter by defparam at every corner, so no row ran the model as shipped, and the logic bench and the model tests, which do run the defaults, check function and not delay. On its defaults the model's largest delay over the 127-bit PRBS at typical was 3.22 ns against the extracted transistors' 3.94 ns, 18.3% short of them against the specification's 15%. The model bench now also runs the model on its own defaults at typical, and the row model_defaults_tpd holds that delay to the transistors'; a `signoff sim` of the bench at typical on the extracted core (25 December 2026) gave 18.34% before the fix. Every default is now the figure that the bench prints at typical (the tap curve and the delay table included), from a `signoff sim` of the bench at typical on the same day, whose figures equal the typical column of the datasheet's table 6.2 (the CI run of commit 9a7663d) to every digit tabled; the circuits and benches of the one-lane channel are unchanged since that commit. The same sim then gave 3.95 ns and 0.17% for the model on its defaults.
+The defaults of model/channel_model.sv, repeated in channel_lane, channel_tap and model/channel_model_quad.sv, came from an earlier parameter run and were not brought up to date when the receive bias and the core changed (DIVIDER 0.219 against 0.199 at typical, TAU_NS 1.95 against 2.07, COMPARE_RISE_NS 1.40 against 2.14, VDD_RX_MIN 1.17 against 1.24). The model bench set every parameter by defparam at every corner, so no row ran the model as shipped, and the logic bench and the model tests, which do run the defaults, check function and not delay. On its defaults the model's largest delay over the 127-bit PRBS at typical was 3.22 ns against the extracted transistors' 3.94 ns, 18.3% short of them against the specification's 15%. The model bench now also runs the model on its own defaults at typical, and the row model_defaults_tpd holds that delay to the transistors'; a `signoff sim` of the bench at typical on the extracted core (25 December 2026) gave 18.34% before the fix. Every default is now the figure that the bench prints at typical (the tap curve and the delay table included), from a `signoff sim` of the bench at typical on the same day, whose figures equal the typical column of the datasheet's table 6.2 (the CI run of commit 9a7663d) to every digit tabled; the circuits and benches of the one-lane channel are unchanged since that commit. The same sim then gave 3.95 ns and 0.17% for the model on its defaults, and so did the CI run of commit 461dc4a.
