@@ -554,9 +554,9 @@ def bits_lane(delay_ns, phase, step=0.05e-9, vdd=3.3):
     return waves
 
 
-def model_prbs_bits(phase):
+def model_prbs_bits(phase, count=QUAD_BITS + 1):
     state, bits = 0x7F, []
-    for _ in range(phase + QUAD_BITS + 1):
+    for _ in range(phase + count):
         bits.append(state >> 6 & 1)
         state = (state << 1 | ((state >> 6) ^ (state >> 5)) & 1) & 0x7F
     return bits[phase:]
@@ -657,10 +657,7 @@ class HeldQuadComparison(unittest.TestCase):
 def prbs_record(delay_ns, late_bit=None, late_ns=0.0, step=0.05e-9, vdd=3.3):
     """The 127-bit PRBS7 of model_prbs.sv from 445 ns, and data_out following
     each edge delay_ns later, or late_ns later from bit late_bit on."""
-    state, bits = 0x7F, []
-    for _ in range(model.PRBS_BITS):
-        bits.append(state >> 6 & 1)
-        state = (state << 1 | ((state >> 6) ^ (state >> 5)) & 1) & 0x7F
+    bits = model_prbs_bits(0, model.PRBS_BITS)
     waves = {"time": [], "data_in": [], "data_out": [], "vdd_rx": []}
     # the switch falls mid-bit, where both delays read the same level
     late_from = 445.1e-9 + late_bit * 10e-9 - 5e-9 if late_bit is not None else None
