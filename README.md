@@ -39,7 +39,7 @@ data_in must change only between 3 ns and 7 ns after a rising edge of clock_tx, 
 
 ## 3. Results
 
-The figures below, for nominal devices without mismatch apart from the trip-distance rows, come from the CI run of commit 9a7663d (attempt 11 in doc/cost.md, clean clone, 62.5 minutes, SIGNOFF PASS on channel.toml, receiver.toml and receiver_quad.toml), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. The CI run of commit 461dc4a (attempt 13, 53.1 minutes, SIGNOFF PASS on the same three) gave the same figures in every table of the datasheet, and the one new row's. The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
+The figures below, for nominal devices without mismatch apart from the trip-distance rows, come from the CI run of commit 9a7663d (attempt 11 in doc/cost.md, clean clone, 62.5 minutes, SIGNOFF PASS on channel.toml, receiver.toml and receiver_quad.toml), in which every channel deck simulates Magic's capacitance extraction of the drawn receiver core, the rest of the channel as schematic and the logic in its event-driven view, except supply_current and logic_gates, which simulate the whole logic as kit cells. The CI run of commit 461dc4a (attempt 13, 53.1 minutes, SIGNOFF PASS on the same three) gave the same figures in every table of the datasheet, and gave the figure of the one new row. The worst column names the corner. The schematic was simulated bench by bench while the design was changed, and those runs are not tabled here.
 
 | Row | Limit | Typical | Worst of four corners | Bench |
 |---|---|---|---|---|
